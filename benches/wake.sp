@@ -1,0 +1,28 @@
+* wake from enable with the code retained
+.include cells/rail.spice
+
+* battery
+Vbat vbat_src 0 {vdd}
+Rbat vbat_src vbat 1
+
+.include benches/rail_fixture.inc
+.include benches/load_sink.inc
+
+.control
+set num_threads=1
+save vdd en
+tran 10n 250u
+
+meas tran vdd_final avg v(vdd) from=220u to=250u
+meas tran t_en when v(en)=0.6 rise=1
+meas tran vdd_peak_v max v(vdd)
+
+* last time outside the 2 % band; the end of the run if it never settles
+let outside = abs(v(vdd) - vdd_final) gt 0.02*vdd_final
+let t_last_out = vecmax(time*outside)
+let t_settle_us = (t_last_out - t_en)*1e6
+let overshoot_pct = 100*(vdd_peak_v/vdd_final - 1)
+print t_settle_us vdd_final vdd_peak_v overshoot_pct
+rusage time
+.endc
+.end

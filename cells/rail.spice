@@ -1,0 +1,32 @@
+.subckt rail vbat vpin vss vdd en code0 code1 code2 code3 code4 code5 clk_ro
+
+* bias and enable
+Xbias vbat vss en vpin ibn ibp ibn_pass en_bat rail_bias
+
+* replica ring
+Xring vdd vpin vss en clk_ro rail_ring
+
+* phases
+Xphase vpin vss clk_ro en code0 code1 code2 code3 code4 code5 phi1 phi2
++ sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5
++ rail_phase
+
+* frequency comparator
+Xfcomp vdd vss x half phi1 phi2
++ sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5
++ rail_fcomp
+
+* error integrator
+Xinteg vbat vss x half vdd ibn ibp en_bat vctr rail_integ
+
+* pass stage
+Xpass vbat vss vctr vdd ibn_pass rail_pass
+
+* wire estimates
+Cphi1 phi1 vss 10f     ; across the capacitor array
+Cphi2 phi2 vss 10f
+Cvctr vctr vss 5f
+Cx x vss 5f
+Chalf half vss 5f
+
+.ends rail

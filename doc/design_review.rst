@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan (architecture revision 2) was reviewed before design work by readers who had no part in it.
+They worked concrete cases through the plan by hand and reported only faults that they could show.
+Findings R1 to R11 came from that review and were fixed in the plan before any circuit was drawn.
+Findings P1 onwards were met while the first-cut circuits were built and simulated, and cases S1 to S3
+came from a second reading of the plan. Each row names the bench or run that covers it. A bench that
+is not built yet is marked as later work and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 10 35 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A weak-inversion first stage slews far too slowly for a wake.
+     - With a proportional gain of 0.1 and a 7 kHz zero, vctr moves about 0.3 mV/us. A fixed start-up
+       current either leaves the 100 uA wake stuck or drives V_DD past 1.1 V at fast_hot.
+     - blocks wake_time; overstress
+     - Adaptive-bias slew boost on vctr, idle at lock. Start-up as a current-limit ramp with the loop
+       in control. vdd clamp near 0.95 V.
+     - wake bench at 0 and 100 uA at every corner with its peak V_DD; slew figure of the integ bench
+   * - R2
+     - The pass stage's gain collapses at light load.
+     - A gm cell feeding a mirror at 0.5 uA of pass current is in weak inversion, so N g_mt is about
+       13 uS. Crossover falls to 3 to 4 kHz and the wake takes 126 to 170 us at tt, 0 uA.
+     - blocks wake_time, phase_margin
+     - The gm cell runs at a standing current near 3 n U_T / R_d that a matched source subtracts
+       before the mirror.
+     - stability and wake benches at 0 and 100 uA; ``make pass-dc``
+   * - R3
+     - The gm cell stack had no headroom at slow_cold.
+     - ss, 0 C, 1.5 V, 100 uA: the stack needs 1.7 V and the pass current tops out near 70 uA.
+     - blocks load_regulation at slow_cold
+     - Degeneration drop under 0.3 V at full current, vctr clamp near 1.3 V.
+     - load bench; ``make pass-dc`` prints each device's saturation margin at 0 and 100 uA
+   * - R4
+     - A 1 us load step empties C_L into the V_DD = 0 rest point.
+     - The step draws 50 pC in its first microsecond while C_L holds 45 pC.
+     - blocks load_regulation as first planned
+     - The row is the static shift between settled runs at 0 and 100 uA. The start-up path acts
+       whenever en is high and V_DD is below about 0.2 V.
+     - load bench; brown-out run (``make brownout``, later work)
+   * - R5
+     - The model's search leaves the transistors' offset untrimmed.
+     - 1 mV of integrator offset moves f_RO by 1.3 % at 0.30 V; a 100 um2 pair misses plus or minus
+       4 % in one of five samples with a probability of 25 to 66 %.
+     - blocks trim_error_mismatch
+     - The model takes offset, divider ratio and ripple error from block runs at the same corner and
+       sample. Input pair sized for under 1 mV sigma.
+     - trim bench with five samples (later work); offset figure of the integ bench
+   * - R6
+     - The input pair rectifies the ripple at X.
+     - With C_X at 1.33 pF each phi1 steps X by 27 % of V_X, and the averaged exponential locks f_RO
+       5 % low at slow_cold.
+     - blocks lock at slow_cold
+     - C_S split into two halves switched in antiphase, C_X of 2.5 pF, degenerated input pair.
+     - loop bench prints the X ripple at every corner; lock row
+   * - R7
+     - The search accepts a dead ring and sets code_valid.
+     - vpin up and rst_n released with no battery: every count is 0 and code 0 is stored as valid.
+     - breaks the trim in use
+     - Search only with en high; abort on a count under 512, on en falling or on a stopped clock;
+       11-bit saturating counter.
+     - calibration bench (later work)
+   * - R8
+     - Losing vpin with the battery present drives V_DD to vbat.
+     - fast_hot, en high, vpin falls to 0: the enable shifter holds high, X rises and the integrator
+       rails, so V_DD reaches 3.3 V.
+     - destructive overstress
+     - en_bat gated by an hv vpin-good detector, shifter with a defined off state, vdd clamp that
+       works without vpin.
+     - supply-order run at fast_hot (``make supply-order``, later work); startup bench
+   * - R9
+     - Whole-loop decks exceed the CPU budget.
+     - Fourier gain at four tones from separate settles costs 40 CPU minutes a corner.
+     - blocks phase_margin in CI
+     - One run per load with tones at harmonics of one fundamental; every loop bench under 300 us of
+       simulated time; CPU time printed by every bench.
+     - ``cpu_s`` of every bench in the CI log
+   * - R10
+     - The trim range was off-centre.
+     - fast_hot needed C_S of 1.25 times nominal against a top code of 1.31.
+     - degrades margin
+     - C_u about 5.4 fF and code 25 nominal, so the codes cover 0.71 to 1.44 of nominal.
+     - model search at slow_cold and fast_hot (later work)
+   * - R11
+     - C_fix had no clock.
+     - C_fix, netlisted from the port table, never switches and the loop locks near 3 MHz.
+     - fails lock_tt
+     - An ungated phase pair phi1_fix and phi2_fix.
+     - lock_tt
+   * - P1
+     - One phase pair per code bit cannot both switch two antiphase halves and hold an unselected bit
+       discharged, and gating 24 phase lines in logic doubled the device count of the loop.
+     - With half A on (phi1_k to X, phi2_k to ground) and half B the reverse, an unselected bit with
+       both phases low leaves both halves floating. Gated phases need 174 transistors in rail_phase,
+       which made each whole-loop time point cost as much as the ring.
+     - degrades trim accuracy; blocks the CPU budget
+     - rail_phase gives one non-overlapping pair phi1/phi2 and a select pair sel_k/selb_k per bit. In
+       rail_fcomp a select switch sits in series with each half's phase switch, and a hold switch on
+       selb_k keeps an unselected half at ground. sel_k is low while en is low.
+     - phase bench (gap, selects, en low); lock_tt
+   * - P2
+     - C_fix of 68 units put the balance at tt near 0.94 MHz at code 25.
+     - Switch junctions, the half-unit of bit 0 and the wiring at x add about 6 % to C_S.
+     - fails lock_tt
+     - C_fix is 62 units (31 a half).
+     - lock_tt
+   * - P3
+     - The integrator's first stage needs tens of microseconds to come up after enable.
+     - The input pair's well tied to its tail, and mirror diodes of 3 pF at 25 nA, keep both pair
+       currents near zero for 10 to 60 us; both boost detectors then claim a large error and the
+       boost-up leg drives vctr to 0.8 to 1 V.
+     - blocks wake_time; causes the start-up overshoot
+     - Wells to vbat; vctr held low for 5 us after en_bat and, by a latch, until both detectors have
+       gone idle once; fast pre-charge legs removed.
+     - loop bench; wake bench
+   * - P4
+     - The wake still overshoots towards the vdd clamp after the hold is released.
+     - tt, 0 uA: the boost and start-up ramp move vctr at about 0.1 V/us; with a 2 us detector delay
+       V_DD passes the lock voltage at about 0.4 V/us and the ring races, so no loop bench settles.
+     - blocks lock_tt, lock, line, load, wake, phase_margin, quiescent
+     - Open. The start-up must become the pass-current limit ramp of R1 (at most about 3 uA/us with
+       the loop in control), and the boost-up leg must feed only the compensation node.
+     - loop bench (listed in signoff/pending)
+   * - P5
+     - A whole-loop time point costs about 10 ms of CPU, three times the estimate of R9.
+     - 39 ring stages and about 390 transistors of the PSP model give 330 time points per simulated
+       microsecond at lock; a 300 us loop bench costs 15 CPU minutes a corner.
+     - threatens the CI budget
+     - Gating moved out of rail_phase (P1); the reference copy of the loop bench is the bare
+       comparator clocked by the bench, not a second phase generator. Each loop bench run carries a
+       time limit in the configuration.
+     - ``cpu_s`` of every bench
+   * - S1
+     - A 0 to 100 uA load step collapses V_DD, and its release can pass 1.1 V.
+     - tt, locked at 0.4 V with no load: 100 uA into 100 pF drops V_DD at 1 V/us while the slew boost
+       adds about 20 uA/us.
+     - loses the domain's state; overstress
+     - Open: needs a fast path from vdd to the pass gate. The stepped run with bounds on the lowest
+       and highest V_DD is not built yet.
+     - listed in signoff/pending (load_step_run)
+   * - S2
+     - The loop can latch at the vdd clamp if the shifter or rail_phase cannot follow a fast ring.
+     - At the clamp the ring runs at tens of MHz; a stalled clk_ro leaves x above half, so the
+       integrator holds V_DD at the clamp.
+     - latches the loop off its lock
+     - The shifter follows the ring up to V_DD = 1.1 V (175 to 273 MHz) at every corner, and rail_phase
+       keeps its gap at a 30 MHz clock. The deck that starts at the clamp and must return to lock is
+       not built yet.
+     - ``make ring`` (ring bench at 0.25 to 1.1 V); phase bench; relock deck listed in signoff/pending
+   * - S3
+     - Ordinary power-up orders can leave the regulator untrimmed.
+     - vpin first, rst_n released with en low, then en high; or en high with the battery late, so the
+       search aborts and nothing restarts it.
+     - leaves f_RO 17 to 25 % off at the resistor and capacitor corners
+     - rail_cal must start a search whenever en is high and code_valid is low, retry after an abort,
+       and reset the code to 25. The logic is not built yet; the rule stands in its pending row.
+     - calibration bench (later work)
