@@ -10,7 +10,7 @@ Rbat vbat_src vbat 1
 .control
 set num_threads=1
 save vdd clk_ro
-tran 10n 280u
+tran 10n 280u uic
 
 meas tran t_low_a when v(clk_ro)=0.6 rise=1 td=105u
 meas tran t_low_b when v(clk_ro)=0.6 rise=51 td=105u

@@ -13,7 +13,7 @@ Rbat vbat_src vbat 1
 set num_threads=1
 save vdd clk_ro
 
-tran 10n 250u
+tran 10n 250u uic
 meas tran t_a when v(clk_ro)=0.6 rise=1 td=195u
 meas tran t_b when v(clk_ro)=0.6 rise=51 td=195u
 meas tran vdd_avg avg v(vdd) from=195u to=245u
@@ -22,7 +22,7 @@ let f_ro = 50/(t_b - t_a)
 rusage time
 alterparam iload = 100e-6
 reset
-tran 10n 250u
+tran 10n 250u uic
 meas tran t_a when v(clk_ro)=0.6 rise=1 td=195u
 meas tran t_b when v(clk_ro)=0.6 rise=51 td=195u
 meas tran vdd_avg avg v(vdd) from=195u to=245u

@@ -10,7 +10,7 @@ Rbat vbat_src vbat 1
 .control
 set num_threads=1
 save vdd clk_ro i(vbat) i(vpin)
-tran 10n 260u
+tran 10n 260u uic
 
 * whole ring periods only
 meas tran t_a when v(clk_ro)=0.6 rise=1 td=205u

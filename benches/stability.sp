@@ -45,7 +45,7 @@ set num_threads=1
 set nfreqs=6
 set fourgridsize=4096
 save vctr vctr_out vdd
-tran 10n 300u
+tran 10n 300u uic
 fourier 6.25k v(vctr_out) v(vctr)
 
 * loop gain T = -v(vctr_out)/v(vctr) at each tone

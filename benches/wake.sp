@@ -11,7 +11,7 @@ Rbat vbat_src vbat 1
 .control
 set num_threads=1
 save vdd en
-tran 10n 250u
+tran 10n 250u uic
 
 meas tran vdd_final avg v(vdd) from=220u to=250u
 meas tran t_en when v(en)=0.6 rise=1
