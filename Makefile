@@ -2,7 +2,7 @@ CONFIG := signoff/dolmen_rail.toml
 PYTHON ?= python3
 SIM_DIR := build/sim
 
-.PHONY: all check test signoff sim tables pass-dc ring tools-present clean
+.PHONY: all check test signoff sim tables pass-dc phase ring tools-present clean
 
 all: check
 
@@ -33,6 +33,9 @@ TARGETS := benches/targets.toml
 
 pass-dc: tools-present
 	signoff sim $(TARGETS) pass_dc --corner slow_cold --schematic | tee doc/runs/pass_dc.slow_cold.txt
+
+phase: tools-present
+	for corner in tt slow_cold fast_hot; do signoff sim $(TARGETS) phase --corner $$corner; done | tee doc/runs/phase.txt
 
 ring: tools-present
 	for corner in tt slow_cold fast_hot; do signoff sim $(TARGETS) ring --corner $$corner; done | tee doc/runs/ring.txt

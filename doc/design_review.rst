@@ -106,7 +106,7 @@ is not built yet is marked as later work and stands in ``signoff/pending``.
      - rail_phase gives one non-overlapping pair phi1/phi2 and a select pair sel_k/selb_k per bit. In
        rail_fcomp a select switch sits in series with each half's phase switch, and a hold switch on
        selb_k keeps an unselected half at ground. sel_k is low while en is low.
-     - phase bench (gap, selects, en low); lock_tt
+     - ``make phase`` (gap, selects, en low), recorded in doc/runs; lock_tt
    * - P2
      - C_fix of 68 units put the balance at tt near 0.94 MHz at code 25.
      - Switch junctions, the half-unit of bit 0 and the wiring at x add about 6 % to C_S.
