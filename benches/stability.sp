@@ -33,6 +33,13 @@ Xfcomp vdd 0 x half phi1 phi2
 Xinteg vbat 0 x half vdd ibn ibp en_bat vctr_out rail_integ
 Xpass vbat 0 vctr vdd ibn_pass rail_pass
 
+* wire estimates, as in rail
+Cphi1 phi1 0 10f
+Cphi2 phi2 0 10f
+Cvctr vctr 0 5f
+Cx x 0 5f
+Chalf half 0 5f
+
 * five tones at harmonics of 6.25 kHz, 0.2 mV each
 Vt1 vctr t1 sin(0 0.2m 6.25k)
 Vt2 t1 t2 sin(0 0.2m 12.5k)
