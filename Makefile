@@ -1,6 +1,5 @@
 CONFIG := signoff/dolmen_rail.toml
 PYTHON ?= python3
-SIM_DIR := build/sim
 
 .PHONY: all check test signoff sim tables pass-dc phase ring tools-present clean
 
