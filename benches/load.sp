@@ -5,35 +5,25 @@
 Vbat vbat_src 0 {vdd}
 Rbat vbat_src vbat 1
 
-.param iload=0
-.include benches/rail_fixture.inc
+.param iload = 0
+.include benches/pins.inc
 .include benches/load_sink.inc
+Xrail vbat vpin 0 vdd en code0 code1 code2 code3 code4 code5 clk_ro rail
 
 .control
 set num_threads=1
-save vdd clk_ro
-
-tran 10n 250u uic
-meas tran t_a when v(clk_ro)=0.6 rise=1 td=195u
-meas tran t_b when v(clk_ro)=0.6 rise=51 td=195u
-meas tran vdd_avg avg v(vdd) from=195u to=245u
-let f_ro = 50/(t_b - t_a)
-
+save v(vdd) v(clk_ro)
+tran 20n 100u uic
+wrdata clk_0.txt v(clk_ro)
+meas tran vdd_0 avg v(vdd) from=85u to=100u
 rusage time
+
 alterparam iload = 100e-6
 reset
-tran 10n 250u uic
-meas tran t_a when v(clk_ro)=0.6 rise=1 td=195u
-meas tran t_b when v(clk_ro)=0.6 rise=51 td=195u
-meas tran vdd_avg avg v(vdd) from=195u to=245u
-let f_ro = 50/(t_b - t_a)
-
-let f_shift_pct = abs(100*(tran2.f_ro/tran1.f_ro - 1))
-let f_0_mhz = tran1.f_ro/1e6
-let f_100_mhz = tran2.f_ro/1e6
-let vdd_0 = tran1.vdd_avg
-let vdd_100 = tran2.vdd_avg
-print f_shift_pct f_0_mhz f_100_mhz vdd_0 vdd_100
+tran 20n 100u uic
+wrdata clk_100.txt v(clk_ro)
+meas tran vdd_100 avg v(vdd) from=85u to=100u
+print tran1.vdd_0 vdd_100
 rusage time
 .endc
 .end

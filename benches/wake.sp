@@ -5,19 +5,20 @@
 Vbat vbat_src 0 {vdd}
 Rbat vbat_src vbat 1
 
-.include benches/rail_fixture.inc
+.include benches/pins.inc
 .include benches/load_sink.inc
+Xrail vbat vpin 0 vdd en code0 code1 code2 code3 code4 code5 clk_ro rail
 
 .control
 set num_threads=1
-save vdd en
-tran 10n 250u uic
+save v(vdd) v(en)
+tran 20n 100u uic
 
-meas tran vdd_final avg v(vdd) from=220u to=250u
+meas tran vdd_final avg v(vdd) from=90u to=100u
 meas tran t_en when v(en)=0.6 rise=1
 meas tran vdd_peak_v max v(vdd)
 
-* last time outside the 2 % band; the end of the run if it never settles
+* last time outside the 2 % band, or the end of the run if it never settles
 let outside = abs(v(vdd) - vdd_final) gt 0.02*vdd_final
 let t_last_out = vecmax(time*outside)
 let t_settle_us = (t_last_out - t_en)*1e6

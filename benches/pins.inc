@@ -1,7 +1,7 @@
-* pin supply, enable at 2 us, code 25
+* pin supply, enable at 1 us, code 25
 Vpin vpin_src 0 {vpin}
 Rpin vpin_src vpin 10
-Ven en_src 0 pulse(0 {vpin} 2u 10n 10n 1 2)
+Ven en_src 0 pulse(0 {vpin} 1u 10n 10n 1 2)
 Ren en_src en 1k
 Rc0 code0 vpin 10k
 Rc1 code1 0 10k
@@ -10,5 +10,3 @@ Rc3 code3 vpin 10k
 Rc4 code4 vpin 10k
 Rc5 code5 0 10k
 Cclk clk_ro 0 2f    ; wire estimate to the calibration logic
-
-Xrail vbat vpin 0 vdd en code0 code1 code2 code3 code4 code5 clk_ro rail
