@@ -1,7 +1,8 @@
-CONFIG := signoff/dolmen_rail.toml
+CONFIGS := signoff/dolmen_rail.toml signoff/rail_fcomp.toml
+TARGETS := benches/targets.toml
 PYTHON ?= python3
 
-.PHONY: all check test signoff sim tables pass-dc phase ring tools-present clean
+.PHONY: all check test signoff sim tables pass-dc phase ring fcomp brownout toggle supply-order relock load-step crossings tools-present clean
 
 all: check
 
@@ -14,10 +15,10 @@ tools-present:
 test: tools-present
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs even when an earlier one fails; the target fails if any did
 signoff: tools-present
-	signoff run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
 
@@ -25,10 +26,8 @@ tables: tools-present
 	$(PYTHON) tools/gmid_table.py tables/gmid.csv
 
 sim: tools-present
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim signoff/dolmen_rail.toml loop --corner tt
 	PYTHONPATH=tools $(PYTHON) tools/plot_loop.py build/signoff/dolmen_rail.sim.loop/spec/loop/tt doc/loop_settling.png
-
-TARGETS := benches/targets.toml
 
 pass-dc: tools-present
 	signoff sim $(TARGETS) pass_dc --corner slow_cold --schematic | tee doc/runs/pass_dc.slow_cold.txt
@@ -38,6 +37,19 @@ phase: tools-present
 
 ring: tools-present
 	for corner in tt slow_cold fast_hot; do signoff sim $(TARGETS) ring --corner $$corner; done | tee doc/runs/ring.txt
+
+fcomp: tools-present
+	for corner in tt slow_cold fast_hot; do signoff sim $(TARGETS) fcomp --corner $$corner; done | tee doc/runs/fcomp.txt
+
+brownout toggle relock load-step: tools-present
+	signoff sim $(TARGETS) $(subst -,_,$@) --corner tt | tee doc/runs/$@.tt.txt
+
+supply-order: tools-present
+	signoff sim $(TARGETS) supply_order --corner fast_hot | tee doc/runs/supply-order.fast_hot.txt
+
+crossings: tools-present
+	for corner in ff_cold_1v5 ss_hot_1v5; do for bench in integ startup; do \
+	signoff sim $(TARGETS) $$bench --corner $$corner; done; done | tee doc/runs/crossings.txt
 
 clean:
 	rm -rf build

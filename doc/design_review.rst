@@ -4,9 +4,14 @@ Design review
 The plan (architecture revision 2) was reviewed before design work by readers who had no part in it.
 They worked concrete cases through the plan by hand and reported only faults that they could show.
 Findings R1 to R11 came from that review and were fixed in the plan before any circuit was drawn.
-Findings P1 onwards were met while the first-cut circuits were built and simulated, and cases S1 to S3
-came from a second reading of the plan. Each row names the bench or run that covers it. A bench that
-is not built yet is marked as later work and stands in ``signoff/pending``.
+Findings P1 onwards were met while the circuits were built and simulated, and cases S1 to S3
+came from a second reading of the plan. The first transistor loop never locked. It was read netlist
+by netlist, run in the CI configuration, costed per simulated microsecond and worked through a
+behavioural model of the wake, which gave findings R12 to R15; a fresh reader of the revised plan
+(architecture revision 3) gave R16 to R20, and the integrator's bench at four crossings of the
+specification's ranges gave R21 and R22. They are in the second table. Each row names the bench or
+run that covers it. A bench that is not built yet is marked as later work and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +169,102 @@ is not built yet is marked as later work and stands in ``signoff/pending``.
      - rail_cal must start a search whenever en is high and code_valid is low, retry after an abort,
        and reset the code to 25. The logic is not built yet; the rule stands in its pending row.
      - calibration bench (later work)
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 10 35 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R12
+     - A boost switched by threshold detectors overshoots when it wakes the loop from vctr at 0.
+     - tt, 0 uA: vctr held at 0 for 13 us, then driven at about 0.1 V/us towards the gm cell's
+       standing point; the detectors see the ring at 1 MHz about 2 us late, when V_DD rises at
+       0.4 V/us, and V_DD runs on towards the clamp.
+     - blocks every loop row
+     - vctr pre-biased at the standing point by a replica of the gm cell; the start-up acts on the
+       integrating side of R_c only; no detector, latch or hold acts on vctr.
+     - wake bench at 0 and 100 uA at every corner, with peak V_DD and overshoot; loop bench
+   * - R13
+     - The linear integral path cannot carry a wake into 100 uA.
+     - The first stage gives about 1 nA into 13 pF, 0.08 mV/us, while vctr travels about 0.35 V
+       between 0 and 100 uA; with the pre-bias alone the behavioural wake takes 90 to 170 us.
+     - blocks wake_time at 100 uA
+     - The start-up integrates on C_c while V_DD is low, so vctr has made its travel before the
+       loop closes. The first stage's current may grow with a large error.
+     - wake bench at 100 uA; the integ bench prints the first stage's current at 30 and 150 mV
+   * - R14
+     - A PI zero near 5.6 kHz leaves a slow pole longer than the wake budget.
+     - R_c of 2.2 MOhm and C_c of 13 pF: the slow closed-loop pole decays with about 28 us, so the last
+       2 % of a wake alone needs about 80 us at 0 uA.
+     - blocks wake_time
+     - Zero moved up with the crossover budgeted per corner (R18); see also P6.
+     - wake bench; the stability bench prints the crossover
+   * - R15
+     - A whole-loop microsecond costs eight times the first estimate.
+     - 390 PSP transistors at 14 ms a time point and about 450 points a microsecond, 6.4 CPU s/us at
+       tt; the loop runs of a finished CI would exceed an hour on 8 cores.
+     - blocks CI
+     - Fewer PSP transistors in rail_phase, rail_fcomp and rail_integ, trapezoidal integration at
+       reltol 2e-4, runs of about 100 us (P8).
+     - ``cpu_s`` of every bench; CI wall time in the README
+   * - R16
+     - A start-up through R_c hands its proportional share to a step that vanishes at release.
+     - slow_cold, 100 uA: 0.13 V across R_c (38 uA of pass current) disappears when x nears half;
+       V_DD then sits about 5.7 % low for about 80 us, and at 0 uA the same step overshoots 16 to 19 %.
+     - blocks wake_time at 100 uA
+     - The start-up enters the C_c side of R_c and is limited by the slope of V_DD, sensed by a small
+       capacitor on vdd.
+     - wake bench at 0 and 100 uA at every corner
+   * - R17
+     - X keeps V_DD through a power-down, so a wake with V_DD still up starts with a false error.
+     - With the phases low, C_X charges to V_DD through R_REF while half stays at V_DD/2: 136 to
+       246 mV of error at the next en; a behavioural loop then peaks 41 to 57 % over lock.
+     - breaks wake_time for a quick re-enable
+     - An lv switch ties x to half while en is low; during the pre-bias the first stage's output is
+       held at rest and the start-up is off; the pre-bias acts again when V_DD falls below about
+       0.2 V with en high.
+     - ``make toggle`` and ``make brownout``, recorded in doc/runs
+   * - R18
+     - One controller cannot hold a 20 to 30 kHz crossover over the comparator gain's spread.
+     - V_DD k_v/4 is 1.25 at fast_hot and 3.0 at slow_cold; with fast_hot at 20 kHz, slow_cold crosses
+       near 48 kHz, where the zero, a 64 kHz averaging pole and half a ring period leave 36 degrees.
+     - breaks phase_margin at slow_cold
+     - Crossover budgeted per corner, averaging pole at 130 kHz or above (C_X near 1.2 pF), mirror
+       poles well above the highest crossover.
+     - stability bench at 0 and 100 uA at every corner, printing the crossover
+   * - R19
+     - The simulation budget does not close at the planned run lengths.
+     - About 36 whole-loop runs at 5 CPU minutes use 180 of the 200 CPU minutes before any block bench.
+     - CPU budget
+     - As R15; settled runs of about 100 us with frequency from the last 15 clk_ro periods.
+     - ``cpu_s`` of every bench; CI wall time in the README
+   * - R20
+     - A shorter ring puts the fast_hot lock under the shifter's and the input pair's floors.
+     - 21 stages lock at 0.238 V at fast_hot, under the 0.25 V from which the shifter is shown, with
+       half at 0.119 V under the pair's 0.12 V floor.
+     - breaks the shifter and common-mode budgets
+     - The ring keeps its 39 stages.
+     - ``make ring`` at fast_hot
+   * - R21
+     - The integrator's ready latch deadlocks.
+     - ff, 0 C, 1.5 V: the latch powers up with vctr held, the detectors cannot go idle, and vctr
+       rests at 5 mV with 3.3 uA from the battery.
+     - blocks every loop row at that crossing
+     - The latch, the hold and the detectors are gone (R12).
+     - integ bench at the crossings (``make crossings``)
+   * - R22
+     - The integrator's systematic offset moves with temperature.
+     - -0.96 mV at tt, 3.42 mV at slow_cold, 0.21 mV at fast_hot, -6.84 mV at ss, 70 C, 1.5 V; about
+       1400 ppm/C of drift after a trim at 27 C.
+     - degrades trim_error; breaks the drift stretch row
+     - Mirror ratios and branch currents set for a systematic offset under 1 mV at every corner and
+       crossing.
+     - offset printed by the integ bench at every corner and in ``make crossings``
