@@ -15,8 +15,9 @@ Rp2 p2_src p2 1k
 Vref vdd_ref 0 0.4
 Vxr x_ref 0 0.2
 Xfcomp_ref vdd_ref 0 x_ref half_ref p1 p2
-+ code0 code1 code2 code3 code4 code5 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5
++ code0 code1 code2 code3 code4 code5 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 tie_ref
 + rail_fcomp
+Rtie_ref tie_ref 0 10k
 Rb0 codeb0 0 10k
 Rb1 codeb1 vpin 10k
 Rb2 codeb2 vpin 10k

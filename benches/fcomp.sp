@@ -1,0 +1,152 @@
+* rail_fcomp alone at the corner's lock voltage: balance frequency, ripple and pole at x, tie
+
+* lock voltage of the corner
+.param vlock = {vdd > 3 ? 0.27 : (vdd < 1.6 ? 0.48 : 0.39)}
+
+* supplies
+Vdd vdd 0 {vlock}
+Vpin pin 0 {vpin}
+
+* x held at half the supply, released for the free run
+* The held current is integrated on cq by the simulator itself. An average of the sampled current
+* misses charge at the phase edges, where the integration drops to first order.
+Vxh xh 0 {vlock/2}
+Rxh x xh 1
+Fq 0 q vxh 1
+Cq q 0 1p
+.ic v(q)=0
+
+* phases at 1 MHz from 1 us with 5 ns gaps, retimed for the free run
+Vp1 p1_src 0 pulse(0 {vpin} 1u 5n 5n 485n 1u)
+Rp1 p1_src phi1 1k
+Vp2 p2_src 0 pulse(0 {vpin} 1.5u 5n 5n 485n 1u)
+Rp2 p2_src phi2 1k
+
+* tie, low until the free run
+Vtie tie_src 0 pulse(0 0 2u 5n 5n 4u 1)
+Rtie tie_src tie 1k
+
+* code groups: bits 0, 3 and 4 make code 25, bits 1 and 2 add up to 31, bit 5 is 32
+Vg1 g1 0 0
+Vgb1 gb1 0 {vpin}
+Vg2 g2 0 0
+Vgb2 gb2 0 {vpin}
+Vg3 g3 0 0
+Vgb3 gb3 0 {vpin}
+Rs0 g1 sel0 10k
+Rs3 g1 sel3 10k
+Rs4 g1 sel4 10k
+Rs1 g2 sel1 10k
+Rs2 g2 sel2 10k
+Rs5 g3 sel5 10k
+Rb0 gb1 selb0 10k
+Rb3 gb1 selb3 10k
+Rb4 gb1 selb4 10k
+Rb1 gb2 selb1 10k
+Rb2 gb2 selb2 10k
+Rb5 gb3 selb5 10k
+
+Xf vdd 0 x half phi1 phi2 sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5 tie
++ rail_fcomp
+
+.control
+set num_threads=1
+save x half q pin
+
+* balance at codes 0, 25, 31, 32 and 63: f_clk times the current of R_REF over the array's current
+* Results are kept in variables, since each analysis starts a new plot.
+op
+let vp = v(pin)
+set vp = "$&vp"
+foreach code 0 25 31 32 63
+  alter vg1 dc = 0
+  alter vgb1 dc = $vp
+  alter vg2 dc = 0
+  alter vgb2 dc = $vp
+  alter vg3 dc = 0
+  alter vgb3 dc = $vp
+  if $code = 25 or $code = 31 or $code = 63
+    alter vg1 dc = $vp
+    alter vgb1 dc = 0
+  end
+  if $code = 31 or $code = 63
+    alter vg2 dc = $vp
+    alter vgb2 dc = 0
+  end
+  if $code = 32 or $code = 63
+    alter vg3 dc = $vp
+    alter vgb3 dc = 0
+  end
+  tran 5n 4.3u
+  meas tran q0 find v(q) at=0.2u
+  meas tran q1 find v(q) at=0.9u
+  meas tran q2 find v(q) at=2.25u
+  meas tran q3 find v(q) at=4.25u
+  let i_ref = (q1 - q0)/0.7
+  let i_on = (q3 - q2)/2
+  let f_bal = i_ref/(i_ref - i_on)
+  set f_bal_c{$code} = "$&f_bal"
+  echo "f_bal_c{$code}_mhz = $&f_bal"
+end
+
+* step from code 31 to 32 against the mean step, both as charge per period
+let lsb = (1/$f_bal_c63 - 1/$f_bal_c0)/63
+let msb_step_lsb = (1/$f_bal_c32 - 1/$f_bal_c31)/lsb
+echo "msb_step_lsb = $&msb_step_lsb"
+
+* free run at code 25: tie high from 2 to 6 us with the phases low, then clocked at the balance
+alter vg1 dc = $vp
+alter vgb1 dc = 0
+alter vg2 dc = 0
+alter vgb2 dc = $vp
+alter vg3 dc = 0
+alter vgb3 dc = $vp
+alter rxh = 1e15
+let per = 1u/$f_bal_c25
+let pw = per/2 - 15n
+let td2 = 6u + per/2
+let t_stop = 6u + 16*per
+set per = "$&per"
+set t_stop = "$&t_stop"
+alter @vp1[pulse] = [ 0 $vp 6u 5n 5n $&pw $&per ]
+alter @vp2[pulse] = [ 0 $vp $&td2 5n 5n $&pw $&per ]
+alter @vtie[pulse] = [ 0 $vp 2u 5n 5n 3.99u 1 ]
+tran 5n $t_stop
+let per = $per
+let t_stop = $t_stop
+
+* tie
+meas tran tie_x find v(x) at=5u
+meas tran tie_half find v(half) at=5u
+let tie_error_mv = 1000*(tie_x - tie_half)
+echo "tie_error_mv = $&tie_error_mv"
+
+* pole at x and at half from the settling after the tie opens, x sampled before phase edges
+let t1 = 6u + per - 2n
+let t2 = 6u + 4*per - 2n
+let t3 = 6u + 16*per - 2n
+meas tran x1 find v(x) at=$&t1
+meas tran x2 find v(x) at=$&t2
+meas tran x3 find v(x) at=$&t3
+meas tran h1 find v(half) at=$&t1
+meas tran h2 find v(half) at=$&t2
+meas tran h3 find v(half) at=$&t3
+let tau_x = 3*per/ln((x1 - x3)/(x2 - x3))
+let tau_half = 3*per/ln((h1 - h3)/(h2 - h3))
+let pole_x_khz = 1/(2*pi*tau_x)/1e3
+let pole_half_khz = 1/(2*pi*tau_half)/1e3
+echo "pole_x_khz = $&pole_x_khz"
+echo "pole_half_khz = $&pole_half_khz"
+
+* ripple at lock
+let t_r = 6u + 13*per
+meas tran x_pp pp v(x) from=$&t_r to=$&t_stop
+meas tran x_avg avg v(x) from=$&t_r to=$&t_stop
+meas tran half_avg avg v(half) from=$&t_r to=$&t_stop
+let x_ripple_mv = 1000*x_pp
+let x_offset_mv = 1000*(x_avg - half_avg)
+echo "x_ripple_mv = $&x_ripple_mv"
+echo "x_offset_mv = $&x_offset_mv"
+rusage time
+.endc
+.end
