@@ -10,13 +10,18 @@ Xrail vbat vpin 0 vdd en code0 code1 code2 code3 code4 code5 clk_ro rail
 
 * reference copy of R_REF and C_S at the corner's lock voltage
 * phases held off until 20 us, then at exactly 1 MHz; x_ref is held at half the supply
+* The held current is integrated on cq by the simulator itself; an average of the sampled
+* current misses charge at the phase edges.
 .param vlock = {vdd > 3 ? 0.27 : (vdd < 1.6 ? 0.48 : 0.39)}
 Vp1 p1_src 0 pulse(0 {vpin} 20u 5n 5n 480n 1u)
 Rp1 p1_src p1 1k
 Vp2 p2_src 0 pulse(0 {vpin} 20.5u 5n 5n 480n 1u)
 Rp2 p2_src p2 1k
 Vref vdd_ref 0 {vlock}
-Vxr x_ref 0 {vlock/2}
+Vxr xh 0 {vlock/2}
+Rxh x_ref xh 1
+Fq 0 q vxr 1
+Cq q 0 10p
 Xfcomp_ref vdd_ref 0 x_ref half_ref p1 p2
 + code0 code1 code2 code3 code4 code5 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 tie_ref
 + rail_fcomp
@@ -30,13 +35,17 @@ Rtie tie_ref 0 10k
 
 .control
 set num_threads=1
-save v(vdd) v(clk_ro) i(vxr) v(xrail.x)
+save v(vdd) v(clk_ro) v(q) v(xrail.x)
 tran 20n 100u uic
 wrdata clk.txt v(clk_ro)
 
 * balance frequency of the copy: R_REF current alone, then with the array at 1 MHz
-meas tran i_r avg i(vxr) from=6u to=19u
-meas tran i_rc avg i(vxr) from=40u to=99u
+meas tran q_a find v(q) at=6u
+meas tran q_b find v(q) at=19u
+meas tran q_c find v(q) at=40u
+meas tran q_d find v(q) at=99u
+let i_r = 10p*(q_b - q_a)/13u
+let i_rc = 10p*(q_d - q_c)/59u
 let f_target_mhz = i_r/(i_r - i_rc)
 
 meas tran vdd_lock avg v(vdd) from=85u to=100u
