@@ -25,7 +25,7 @@ Cclk clk_ro 0 2f
 Xbias vbat 0 en vpin ibn ibp ibn_pass en_bat rail_bias
 Xring vdd vpin 0 en clk_ro rail_ring
 Xphase vpin 0 clk_ro en code0 code1 code2 code3 code4 code5 phi1 phi2
-+ sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5
++ sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5 tie
 + rail_phase
 Xfcomp vdd 0 x half phi1 phi2
 + sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5

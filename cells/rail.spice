@@ -8,7 +8,7 @@ Xring vdd vpin vss en clk_ro rail_ring
 
 * phases
 Xphase vpin vss clk_ro en code0 code1 code2 code3 code4 code5 phi1 phi2
-+ sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5
++ sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5 tie
 + rail_phase
 
 * frequency comparator

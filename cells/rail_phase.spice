@@ -1,84 +1,67 @@
 * junction areas: as=ad=w*0.29u, ps=pd=2*(w+0.29u)
 
-.subckt rail_phase_inv a y vpin vss
-XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMP y a vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
-.ends rail_phase_inv
-
-.subckt rail_phase_inv_slow a y vpin vss
-XMN y a vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMP y a vpin vpin sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-.ends rail_phase_inv_slow
-
-.subckt rail_phase_nand2 a b y vpin vss
-XMN1 y a mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMN2 mid b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMP1 y a vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
-XMP2 y b vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
-.ends rail_phase_nand2
-
-.subckt rail_phase_nor2 a b y vpin vss
-XMN1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMN2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMP1 mid a vpin vpin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMP2 y b mid vpin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-.ends rail_phase_nor2
-
 .subckt rail_phase vpin vss clk_ro en code0 code1 code2 code3 code4 code5 phi1 phi2
-+ sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5
-* clock input
-* A small long inverter takes the slow edges of clk_ro, so the crowbar current stays low.
-XIN clk_ro clk_b vpin vss rail_phase_inv_slow
-XCK clk_b clk vpin vss rail_phase_inv
++ sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5 tie
 
-* non-overlap
-XNOR1 clk_b late2 raw1 vpin vss rail_phase_nor2
-XNOR2 clk late1 raw2 vpin vss rail_phase_nor2
+* enable, and the tie of x to half
+XMNT tie en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPT tie en vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
 
-* gap delay
-* Three short rc stages set the gap. Each settles well within a 30 MHz phase, where one long
-* rc would filter the pulse away and let the phases overlap. The slow inverters limit the
-* crowbar current on the rc edges.
-XDA1 raw1 del1_a vpin vss rail_phase_inv
-XRA1 del1_a del1_b vss rhigh w=0.5u l=60u b=0   ; about 1.2 ns with the cap and its own capacitance
-XCA1 del1_b vss cap_cmim w=1.5u l=1.5u
-XDB1 del1_b del1_c vpin vss rail_phase_inv_slow
-XRB1 del1_c del1_d vss rhigh w=0.5u l=60u b=0
-XCB1 del1_d vss cap_cmim w=1.5u l=1.5u
-XDC1 del1_d del1_e vpin vss rail_phase_inv_slow
-XRC1 del1_e del1_f vss rhigh w=0.5u l=60u b=0
-XCC1 del1_f vss cap_cmim w=1.5u l=1.5u
-XDD1 del1_f late1 vpin vss rail_phase_inv_slow
+* phase 1, nand3 of clk_ro, en and phi2 inverted
+XMA1 n1 clk_ro a1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMA2 a1 en a2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMA3 a2 phi2_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMA4 n1 clk_ro vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XMA5 n1 en vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XMA6 n1 phi2_b vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XMA7 phi1 n1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMA8 phi1 n1 vpin vpin sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u
 
-XDA2 raw2 del2_a vpin vss rail_phase_inv
-XRA2 del2_a del2_b vss rhigh w=0.5u l=60u b=0   ; about 1.2 ns with the cap and its own capacitance
-XCA2 del2_b vss cap_cmim w=1.5u l=1.5u
-XDB2 del2_b del2_c vpin vss rail_phase_inv_slow
-XRB2 del2_c del2_d vss rhigh w=0.5u l=60u b=0
-XCB2 del2_d vss cap_cmim w=1.5u l=1.5u
-XDC2 del2_d del2_e vpin vss rail_phase_inv_slow
-XRC2 del2_e del2_f vss rhigh w=0.5u l=60u b=0
-XCC2 del2_f vss cap_cmim w=1.5u l=1.5u
-XDD2 del2_f late2 vpin vss rail_phase_inv_slow
+* phase 2, nor3 of clk_ro, phi1 and tie
+XMB1 b1 clk_ro vpin vpin sg13_lv_pmos w=0.45u l=0.5u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u   ; long stack delays phi2 after phi1 falls
+XMB2 b2 tie b1 vpin sg13_lv_pmos w=0.45u l=0.5u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XMB3 raw2 phi1 b2 vpin sg13_lv_pmos w=0.45u l=0.5u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XMB4 raw2 clk_ro vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMB5 raw2 tie vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMB6 raw2 phi1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMB7 raw2_b raw2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMB8 raw2_b raw2 vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XMB9 phi2 raw2_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMB10 phi2 raw2_b vpin vpin sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u
 
-* phase drivers
-XB1 raw1 phi1_b vpin vss rail_phase_inv
-XB2 raw2 phi2_b vpin vss rail_phase_inv
-XEN en en_b vpin vss rail_phase_inv
-XF1 phi1_b en_b phi1 vpin vss rail_phase_nor2
-XF2 phi2_b en_b phi2 vpin vss rail_phase_nor2
+* phi2 returned to phase 1
+XMB11 phi2_b phi2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMB12 phi2_b phi2 vpin vpin sg13_lv_pmos w=0.3u l=1.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; long, delays phi1 after phi2 falls
 
-* bit select, held off while en is low
-XS0 code0 en selb0 vpin vss rail_phase_nand2
-XT0 selb0 sel0 vpin vss rail_phase_inv
-XS1 code1 en selb1 vpin vss rail_phase_nand2
-XT1 selb1 sel1 vpin vss rail_phase_inv
-XS2 code2 en selb2 vpin vss rail_phase_nand2
-XT2 selb2 sel2 vpin vss rail_phase_inv
-XS3 code3 en selb3 vpin vss rail_phase_nand2
-XT3 selb3 sel3 vpin vss rail_phase_inv
-XS4 code4 en selb4 vpin vss rail_phase_nand2
-XT4 selb4 sel4 vpin vss rail_phase_inv
-XS5 code5 en selb5 vpin vss rail_phase_nand2
-XT5 selb5 sel5 vpin vss rail_phase_inv
+* hold selects, nand2 of code and en
+* The six gates share one foot. Their outputs change only with the code or en, never with the clock.
+XMF foot en vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u   ; selb falls at en as fast as a phase rises
+XMH0 selb0 code0 foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMC0 selb0 code0 vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XME0 selb0 en vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XMH1 selb1 code1 foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMC1 selb1 code1 vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XME1 selb1 en vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XMH2 selb2 code2 foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMC2 selb2 code2 vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XME2 selb2 en vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XMH3 selb3 code3 foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMC3 selb3 code3 vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XME3 selb3 en vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XMH4 selb4 code4 foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMC4 selb4 code4 vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XME4 selb4 en vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XMH5 selb5 code5 foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMC5 selb5 code5 vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XME5 selb5 en vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+
+* selects
+* sel_k is code_k itself. A disabled bit is still grounded, because its hold switch is on and
+* both phases are low. The links stand for the wire between the two ports.
+XRS0 code0 sel0 vss rppd w=0.5u l=0.5u b=0
+XRS1 code1 sel1 vss rppd w=0.5u l=0.5u b=0
+XRS2 code2 sel2 vss rppd w=0.5u l=0.5u b=0
+XRS3 code3 sel3 vss rppd w=0.5u l=0.5u b=0
+XRS4 code4 sel4 vss rppd w=0.5u l=0.5u b=0
+XRS5 code5 sel5 vss rppd w=0.5u l=0.5u b=0
 .ends rail_phase

@@ -11,3 +11,9 @@ select switch in series with its phase switch and a hold switch to ground on sel
 the two series switches stays at x while the bit is unselected, so it draws no charge. rail_phase
 fell to 53 instances, and the phases still meet the non-overlap of every switch because all of them
 come from the same pair.
+
+The select pair was then cut to a NAND2 per bit. sel_k is code_k itself and selb_k is code_k nand en,
+the six gates sharing one foot. While en is low both phases are low and every hold switch is on, so a
+bit whose select switch is still on is grounded through its hold switch, as before. With en high the
+pair is the same as code_k and en. rail_phase now holds 41 transistors, and a 1 MHz microsecond of
+its bench costs about 0.17 CPU seconds at tt against 0.58 before (medians of four runs each).
