@@ -16,7 +16,7 @@ XMSH vdd sh 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=30u pd=30u
 .control
 set num_threads=1
 save v(vdd) v(clk_ro)
-tran 20n 180u uic
+tran 10n 180u uic
 wrdata clk.txt v(clk_ro)
 meas tran vdd_before avg v(vdd) from=60u to=70u
 meas tran vdd_short max v(vdd) from=72u to=75u

@@ -17,7 +17,7 @@ XMS vdd sink_ref 0 0 sg13_lv_nmos w=10u l=0.5u ng=1 m=10 as=2.9p ad=2.9p ps=21u 
 .control
 set num_threads=1
 save v(vdd) v(clk_ro)
-tran 20n 180u uic
+tran 10n 180u uic
 wrdata clk.txt v(clk_ro)
 meas tran vdd_before avg v(vdd) from=70u to=80u
 meas tran vdd_min_v min v(vdd) from=80u to=180u

@@ -36,7 +36,7 @@ Rtie tie_ref 0 10k
 .control
 set num_threads=1
 save v(vdd) v(clk_ro) v(q) v(xrail.x)
-tran 20n 100u uic
+tran 10n 100u uic
 wrdata clk.txt v(clk_ro)
 
 * balance frequency of the copy: R_REF current alone, then with the array at 1 MHz

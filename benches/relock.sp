@@ -12,7 +12,7 @@ Xrail vbat vpin 0 vdd en code0 code1 code2 code3 code4 code5 clk_ro rail
 .control
 set num_threads=1
 save v(vdd) v(clk_ro)
-tran 20n 120u uic
+tran 10n 120u uic
 wrdata clk.txt v(clk_ro)
 meas tran vdd_peak_v max v(vdd) from=1u to=120u
 meas tran vdd_end avg v(vdd) from=105u to=120u

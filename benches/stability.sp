@@ -19,7 +19,7 @@ Vt5 x_integ t4 sin(0 1m 78.125k)
 .control
 set num_threads=1
 save v(clk_ro) v(x_comp) v(x_integ) v(xrail.half)
-tran 20n 115u uic
+tran 10n 115u uic
 wrdata tones.txt v(clk_ro) v(x_comp) v(x_integ) v(xrail.half)
 rusage time
 .endc

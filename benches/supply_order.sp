@@ -22,14 +22,14 @@ Xrail vbat vpin 0 vdd en code0 code1 code2 code3 code4 code5 clk_ro rail
 .control
 set num_threads=1
 save v(vdd)
-tran 20n 120u uic
+tran 10n 120u uic
 meas tran vdd_before avg v(vdd) from=50u to=60u
 meas tran vdd_peak_lost_v max v(vdd) from=60u to=120u
 rusage time
 
 alterparam order = 1
 reset
-tran 20n 120u uic
+tran 10n 120u uic
 meas tran vdd_peak_first_v max v(vdd) from=0 to=120u
 print tran1.vdd_before tran1.vdd_peak_lost_v vdd_peak_first_v
 rusage time

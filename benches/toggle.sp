@@ -22,7 +22,7 @@ Xrail vbat vpin 0 vdd en code0 code1 code2 code3 code4 code5 clk_ro rail
 .control
 set num_threads=1
 save v(vdd) v(clk_ro) v(xrail.x) v(xrail.xloop.half)
-tran 20n 180u uic
+tran 10n 180u uic
 wrdata clk.txt v(clk_ro)
 meas tran vdd_before avg v(vdd) from=60u to=70u
 meas tran vdd_at_wake find v(vdd) at=90u

@@ -12,7 +12,7 @@ Xrail vbat vpin 0 vdd en code0 code1 code2 code3 code4 code5 clk_ro rail
 .control
 set num_threads=1
 save v(vdd) v(en)
-tran 20n 100u uic
+tran 10n 100u uic
 
 meas tran vdd_final avg v(vdd) from=90u to=100u
 meas tran t_en when v(en)=0.6 rise=1
