@@ -3,7 +3,7 @@
 
 * battery
 .param vbattery = 1.5
-Vbat vbat_src 0 {vbattery}
+Vbat vbat_src 0 pwl(0 0 0.2u {vbattery})
 Rbat vbat_src vbat 1
 
 .include benches/pins.inc

@@ -2,7 +2,7 @@
 .include cells/rail.spice
 
 * battery
-Vbat vbat_src 0 {vdd}
+Vbat vbat_src 0 pwl(0 0 0.2u {vdd})
 Rbat vbat_src vbat 1
 
 .include benches/pins.inc

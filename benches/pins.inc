@@ -1,5 +1,5 @@
-* pin supply, enable at 1 us, code 25
-Vpin vpin_src 0 {vpin}
+* supplies ramp over 200 ns; enable at 1 us, code 25
+Vpin vpin_src 0 pwl(0 0 0.2u {vpin})
 Rpin vpin_src vpin 10
 Ven en_src 0 pulse(0 {vpin} 1u 10n 10n 1 2)
 Ren en_src en 1k

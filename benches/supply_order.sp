@@ -4,9 +4,9 @@
 
 * first run: vpin falls from 60 to 62 us; second run: battery up over 20 us, vpin only from 60 us
 .param order = 0
-Vbat vbat_src 0 pwl(0 {order ? 0 : vdd} 20u {vdd})
+Vbat vbat_src 0 pwl(0 0 {order ? 20u : 0.2u} {vdd})
 Rbat vbat_src vbat 1
-Vpin vpin_src 0 pwl(0 {order ? 0 : vpin} 60u {order ? 0 : vpin} 62u {order ? vpin : 0})
+Vpin vpin_src 0 pwl(0 0 0.2u {order ? 0 : vpin} 60u {order ? 0 : vpin} 62u {order ? vpin : 0})
 Rpin vpin_src vpin 10
 Ven en_src 0 pwl(0 0 1u 0 1.01u {vpin})
 Ren en_src en 1k

@@ -2,11 +2,11 @@
 .include cells/rail.spice
 
 * battery
-Vbat vbat_src 0 {vdd}
+Vbat vbat_src 0 pwl(0 0 0.2u {vdd})
 Rbat vbat_src vbat 1
 
 * pin supply, enable from 1 to 70 us and again from 90 us, code 25
-Vpin vpin_src 0 {vpin}
+Vpin vpin_src 0 pwl(0 0 0.2u {vpin})
 Rpin vpin_src vpin 10
 Ven en_src 0 pwl(0 0 1u 0 1.01u {vpin} 70u {vpin} 70.01u 0 90u 0 90.01u {vpin})
 Ren en_src en 1k
