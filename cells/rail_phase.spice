@@ -57,7 +57,8 @@ XME5 selb5 en vpin vpin sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.1305p ad=0.1305p 
 
 * selects
 * sel_k is code_k itself. A disabled bit is still grounded, because its hold switch is on and
-* both phases are low. The links stand for the wire between the two ports.
+* both phases are low. The links stand for the wire between the two ports, since a netlist cannot
+* join two ports directly.
 XRS0 code0 sel0 vss rppd w=0.5u l=0.5u b=0
 XRS1 code1 sel1 vss rppd w=0.5u l=0.5u b=0
 XRS2 code2 sel2 vss rppd w=0.5u l=0.5u b=0
