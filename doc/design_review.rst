@@ -144,6 +144,33 @@ run that covers it. A bench that is not built yet is marked as later work and st
        comparator clocked by the bench, not a second phase generator. Each loop bench run carries a
        time limit in the configuration.
      - ``cpu_s`` of every bench
+   * - P6
+     - A wake that reaches V_DD's 2 % band is not yet locked in frequency.
+     - Near lock f_RO moves about 9 % for 1 % of V_DD. In the behavioural wake model the start-up
+       stops with V_DD rising at its 10 mV/us limit, the integrator holds about 1 uA above the load,
+       V_DD overshoots 15 to 30 mV, and f_RO is still 6 to 13 % off at 95 us.
+     - blocks lock, line and load inside runs of about 100 us
+     - The start-up becomes a two-sided slope servo whose drive falls to zero a few millivolts above
+       balance, with a brake from the slope capacitor limited to the drive
+       (doc/notes/loop-wake-tail.md).
+     - loop, line, load and wake benches at every corner
+   * - P7
+     - Loop-gain tones in series with vctr sit below the solver's error.
+     - At reltol 2e-4 on a 0.9 V node the error bound is about 0.2 mV, while tones small enough to
+       keep x - half inside the start-up's threshold must be under 0.1 mV.
+     - voids phase_margin
+     - Tones of 1 mV at the harmonics of 15.625 kHz are injected in series at x, each signal is
+       averaged over each clk_ro period, which removes the switching ripple, and fitted over the
+       last 64 us with a quadratic drift.
+     - stability bench at 0 and 100 uA at every corner; tests of tools/loopgain.py
+   * - P8
+     - The largest time step sets the simulated ring frequency.
+     - The ring alone at 0.39 V and tt runs at 0.860 MHz with a 20 ns largest step and 0.947 MHz with
+       2 ns.
+     - skews V_DD at lock and every figure that depends on it
+     - Loop benches run with a 10 ns largest step (2 % slow ring, about 1 mV of V_DD); the loop's
+       frequency is set by the comparator (doc/notes/sim-step-ring.md).
+     - every loop bench
    * - S1
      - A 0 to 100 uA load step collapses V_DD, and its release can pass 1.1 V.
      - tt, locked at 0.4 V with no load: 100 uA into 100 pF drops V_DD at 1 V/us while the slew boost
