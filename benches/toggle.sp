@@ -4,6 +4,7 @@
 * battery
 Vbat vbat_src 0 pwl(0 0 0.2u {vdd})
 Rbat vbat_src vbat 1
+Cbat vbat 0 1n    ; board decoupling at the battery pin
 
 * pin supply, enable from 1 to 70 us and again from 90 us, code 25
 Vpin vpin_src 0 pwl(0 0 0.2u {vpin})

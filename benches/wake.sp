@@ -4,6 +4,7 @@
 * battery
 Vbat vbat_src 0 pwl(0 0 0.2u {vdd})
 Rbat vbat_src vbat 1
+Cbat vbat 0 1n    ; board decoupling at the battery pin
 
 .include benches/pins.inc
 .include benches/load_sink.inc
