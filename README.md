@@ -13,48 +13,34 @@ and a current mirror. A 6-bit code trims C_S.
         │                 │                          │
    rail_bias ──bias──► rail_integ ──vctr──► rail_pass ──► vdd ──┬── load domain
    beta multiplier,    two-stage Miller     gm cell, 1:100      │
-   start-up, en        integrator, slew     mirror, pass,       ├── rail_ring ──clk_ro──┐
-   shifted to vbat,    boost, start-up,     vctr clamp,         │   39 lv stages,       │
-   vpin-good gate      vdd clamp            100 pF              │   shift to vpin       │
+   start-up, en        integrator, pre-     mirror, pass,       ├── rail_ring ──clk_ro──┐
+   shifted to vbat,    bias, slope-servo    vctr clamp,         │   39 lv stages,       │
+   vpin-good gate      start-up, vdd clamp  100 pF              │   shift to vpin       │
                           ▲     ▲                               │                       ▼
                           x   half                              │            rail_phase (vpin)
-                          │     │                               │          phi1/phi2, sel/selb
+                          │     │                               │       phi1/phi2, sel/selb, tie
                         rail_fcomp ◄──────── vdd ───────────────┘                       │
-                        R_REF, C_S array, select switches, vdd/2 divider, C_X ◄─────────┘
+                        R_REF, C_S on a bus per half, tie switch, vdd/2 divider, C_X ◄──┘
                           ▲ code[5:0]
 ```
 
+While en is low the bias is off, vctr is held at 0, the ring stops at its NAND and tie joins x to
+half, so no false error is kept on C_X through a power-down. When en_bat rises, a pre-bias pulse
+holds vctr at the gm cell's standing point while the bias settles. The start-up then pulls current
+from the integrating side of R_c while V_DD is below about 0.2 V or x stands above half, and a
+capacitor on vdd brakes it, so V_DD rises at a limited slope that falls to zero as the ring nears
+its frequency. The linear loop closes the rest.
+
 ## Results
 
-The figures below come from `signoff run signoff/dolmen_rail.toml` as CI runs it, on the schematic
-netlists (no layout is drawn yet), at the three corners of the specification: tt (1.8 V, 27 C),
-slow_cold (ss, 1.5 V, 0 C, res and cap wcs) and fast_hot (ff, 3.3 V, 70 C, res and cap bcs).
+The figures below were written by `tools/results.py` from a `signoff run signoff/dolmen_rail.toml`
+on the schematic netlists (no layout is drawn yet) at the specification's three corners: tt (1.8 V,
+27 C), slow_cold (ss, 1.5 V, 0 C, res, cap and hbt wcs) and fast_hot (ff, 3.3 V, 70 C, res, cap and
+hbt bcs). Rows measured at 0 and 100 uA show both values in that order. Every row that is not met
+stands in `signoff/pending` with its reason.
 
-| row | bench | limit | tt | slow_cold | fast_hot | status |
-| --- | --- | --- | --- | --- | --- | --- |
-| bias_startup | startup | at most 50 us | 1.52 us | 5.45 us | 0.83 us | met, schematic |
-| integrator_pm | integ | at least 45 deg | 90.4 deg | 90.5 deg | 90.2 deg | met, schematic |
-| lock_tt | loop | -4 to 4 % | not measured | | | open |
-| lock | loop | -4 to 4 % | not measured | not measured | not measured | open |
-| line_regulation | line | at most 1 %/V | not measured | not measured | not measured | open |
-| load_regulation | load | at most 3 % | not measured | not measured | not measured | open |
-| wake_time | wake | at most 100 us | not measured | not measured | not measured | open |
-| phase_margin | stability | at least 45 deg | not measured | not measured | not measured | open |
-| quiescent | quiescent | at most 4 uA | not measured | | | open |
-| trim, model, logic and flow rows | | | not built | | | open |
-
-The first-cut loop does not lock yet. After enable the start-up hold releases vctr about 13 us
-later, and the slew boost then drives V_DD past the lock voltage towards the vdd clamp. The ring then
-runs at tens of MHz and every whole-loop run stops at its 6-minute limit without a figure. The cause
-and the planned fix (the pass-current ramp of the design review's finding R1) are in
-`doc/design_review.rst` (findings P3 and P4). Every open row stands in `signoff/pending`.
-
-Block figures printed by the same run (integ bench): input offset -0.96, 3.42 and 0.21 mV, battery
-current at rest 0.25, 0.25 and 0.26 uA, and vctr slew with the boost 0.091, 0.084 and 0.104 V/us at
-tt, slow_cold and fast_hot. `make pass-dc` (rail_pass alone at slow_cold, recorded in
-`doc/runs/pass_dc.slow_cold.txt`) gives N g_mt of 171 uS at 0.3 uA and 295 uS at 100 uA of pass
-current, a worst saturation margin of 0.18 V (the gm cell at 100 uA) and a pass current limit of
-189 uA.
+<!-- results: written by tools/results.py from a signoff run; do not edit by hand -->
+<!-- end of results -->
 
 ## Use
 
@@ -69,7 +55,12 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure st
 | `make check` | runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make tables` | remakes the gm/ID table from ngspice sweeps of the kit's devices |
 | `make pass-dc` | DC sweep of rail_pass at slow_cold with each device's saturation margin, kept in `doc/runs/` |
-| `make phase` | non-overlap gap, selects and the off state of rail_phase at 1 and 30 MHz, kept in `doc/runs/` |
+| `make phase` | non-overlap gap, selects, tie, the off state and the cost of rail_phase at 1 and 30 MHz, kept in `doc/runs/` |
 | `make ring` | ring frequency, swing and current from 0.25 to 1.1 V at the three corners, kept in `doc/runs/` |
+| `make fcomp` | balance frequency at codes 0, 25, 31, 32 and 63, ripple and pole at x, and tie, at the three corners |
+| `make brownout`, `make toggle`, `make relock`, `make load-step` | whole-loop cases at tt beyond the specification's rows, each printing its peak V_DD |
+| `make supply-order` | fast_hot with vpin lost at lock, then with the battery before vpin |
+| `make crossings` | the integ and startup benches at ff, 0 C, 1.5 V and at ss, 70 C, 1.5 V |
+| `python3 tools/results.py build/signoff/dolmen_rail README.md` | rewrites the results tables above from a signoff run |
 
 CI runs `.ci/run`, which installs what the project uses and then runs `make check`.
