@@ -239,8 +239,9 @@ Review of the first transistor loop
      - 390 PSP transistors at 14 ms a time point and about 450 points a microsecond, 6.4 CPU s/us at
        tt; the loop runs of a finished CI would exceed an hour on 8 cores.
      - blocks CI
-     - Fewer PSP transistors in rail_phase, rail_fcomp and rail_integ, trapezoidal integration at
-       reltol 2e-4, runs of about 100 us (P8).
+     - Fewer PSP transistors in rail_phase (78 to 41) and rail_fcomp (52 to 29), runs of about
+       100 us. Trapezoidal integration, which would halve the cost, stops at the ring's first edge
+       (doc/notes/sim-integration-method.md), so the loop runs with gear at reltol 2e-4.
      - ``cpu_s`` of every bench; CI wall time in the README
    * - R16
      - A start-up through R_c hands its proportional share to a step that vanishes at release.

@@ -5,7 +5,7 @@ With trapezoidal integration at reltol 2e-4, the 39-stage ring alone at V_DD = 0
 (gear at reltol 1e-4 and 2 ns gave 0.944 MHz). Each stage edge takes several nanoseconds at this
 supply, and the error control lets the step grow across an edge that starts late in a long step.
 
-The loop benches run with a largest step of 10 ns. The trapezoidal method is also damped (xmu of 0.4,
-see sim-trap-damping.md), which slows the ring by a further 1.3 %, so the simulated ring is about
-3.5 % slow at its lock supply (0.914 MHz against 0.947 MHz). In the loop the comparator sets the frequency, so this moves V_DD by about 1 mV and not the
+The loop benches run with a largest step of 10 ns, and with gear at reltol 2e-4 (see
+sim-integration-method.md), which gave 0.927 MHz at that step, so the simulated ring is about 2 %
+slow at its lock supply. In the loop the comparator sets the frequency, so this moves V_DD by about 1 mV and not the
 lock figures. A 5 ns step would cost about 40 % more CPU time in every whole-loop run.
