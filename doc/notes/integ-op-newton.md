@@ -1,0 +1,15 @@
+# integ bench: operating point
+
+The follower's operating point failed at some corners: gmin stepping and source stepping both
+failed and the transient fallback stopped with C_c still charging, so offsets of 120 to 140 mV and
+a negative supply current were printed. Removing any single device made Newton converge, so the
+failure was marginal rather than a second solution. The start-up path was the usual trap: while
+Newton iterates, the vdd-low detector's nA output passes through states that switch the start-up
+on, and its 100 nA at m throws the high-gain loop far off.
+
+The bench now holds the follower copy's start-up reference gate sb at 0 V, its idle level, gives
+nodesets near the gm cell's standing point for n1, m, vctr and half, and sets noopiter so that the
+run goes straight to gmin stepping. The operating point then converges at tt, slow_cold, fast_hot
+and the two 1.5 V crossings. The deck stops with an error if the offset exceeds 80 mV or the
+supply current is negative. The transient copy is off in its operating point and is switched on
+for the dc sweep by dc sources, with its own sb held for that sweep only.
