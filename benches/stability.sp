@@ -30,7 +30,7 @@ Xphase vpin 0 clk_ro en code0 code1 code2 code3 code4 code5 phi1 phi2
 Xfcomp vdd 0 x half phi1 phi2
 + sel0 sel1 sel2 sel3 sel4 sel5 selb0 selb1 selb2 selb3 selb4 selb5
 + rail_fcomp
-Xinteg vbat 0 x half vdd ibn ibp en_bat vctr_out rail_integ
+Xinteg vbat 0 x half vdd ibn ibp ibn_pass en_bat vctr_out rail_integ
 Xpass vbat 0 vctr vdd ibn_pass rail_pass
 
 * wire estimates, as in rail

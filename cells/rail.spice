@@ -17,7 +17,7 @@ Xfcomp vdd vss x half phi1 phi2
 + rail_fcomp
 
 * error integrator
-Xinteg vbat vss x half vdd ibn ibp en_bat vctr rail_integ
+Xinteg vbat vss x half vdd ibn ibp ibn_pass en_bat vctr rail_integ
 
 * pass stage
 Xpass vbat vss vctr vdd ibn_pass rail_pass
