@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot V_DD and f_RO against time from the loop bench's waveform file.
+"""Plot V_DD, vctr and f_RO against time from the loop bench's waveform file.
 
 Usage: plot_loop.py RUN_FOLDER OUT.png
 """
@@ -20,9 +20,9 @@ def load(folder):
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing: run the loop bench first")
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 4:
-        raise ValueError(f"{path} does not hold time, v(vdd), time, v(clk_ro)")
-    return data[:, 0], data[:, 1], data[:, 3]
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise ValueError(f"{path} does not hold time and v(vdd), v(vctr), v(clk_ro)")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 
 def main(argv=None):
@@ -30,11 +30,13 @@ def main(argv=None):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    time, vdd, clock = load(argv[0])
+    time, vdd, vctr, clock = load(argv[0])
     middle, frequency = ringfreq.edge_frequency(time, clock, 0.6)
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    figure, (top, centre, bottom) = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=100)
     top.plot(time * 1e6, vdd, linewidth=0.8)
     top.set_ylabel("V_DD (V)")
+    centre.plot(time * 1e6, vctr, linewidth=0.8)
+    centre.set_ylabel("vctr (V)")
     bottom.plot(middle * 1e6, frequency / 1e6, ".", markersize=2)
     bottom.axhline(1.0, color="grey", linewidth=0.5)
     bottom.set_ylabel("f_RO (MHz)")
