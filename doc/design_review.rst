@@ -124,17 +124,17 @@ run that covers it. A bench that is not built yet is marked as later work and st
        currents near zero for 10 to 60 us; both boost detectors then claim a large error and the
        boost-up leg drives vctr to 0.8 to 1 V.
      - blocks wake_time; causes the start-up overshoot
-     - Wells to vbat; vctr held low for 5 us after en_bat and, by a latch, until both detectors have
-       gone idle once; fast pre-charge legs removed.
+     - Wells to vbat. The hold and latch that followed were removed in the rebuild (R12, R21); the
+       first stage now comes up during the pre-bias pulse.
      - loop bench; wake bench
    * - P4
      - The wake still overshoots towards the vdd clamp after the hold is released.
      - tt, 0 uA: the boost and start-up ramp move vctr at about 0.1 V/us; with a 2 us detector delay
        V_DD passes the lock voltage at about 0.4 V/us and the ring races, so no loop bench settles.
      - blocks lock_tt, lock, line, load, wake, phase_margin, quiescent
-     - Open. The start-up must become the pass-current limit ramp of R1 (at most about 3 uA/us with
-       the loop in control), and the boost-up leg must feed only the compensation node.
-     - loop bench (listed in signoff/pending)
+     - Superseded by R12, R16 and P6: no boost or detector acts on vctr; a pre-bias pulse and a
+       slope-servo start-up on the integrating side of R_c replace them.
+     - loop and wake benches
    * - P5
      - A whole-loop time point costs about 10 ms of CPU, three times the estimate of R9.
      - 39 ring stages and about 390 transistors of the PSP model give 330 time points per simulated

@@ -1,5 +1,7 @@
 # rail_integ: slew boost limit cycle
 
+The slew boost, its detectors and the ready latch described here were removed when the integrator was rebuilt around a pre-bias and a slope-servo start-up (design review R12).
+
 The boost detectors compare a copy of each pair current with a reference current. With 1 nA references
 their nodes needed about 10 us to switch, so the boost kept driving vctr at 90 mV/us well past the
 80 mV band, the other detector then fired, and the follower bench settled into a slow relaxation

@@ -1,5 +1,7 @@
 # Whole-loop wake: start-up runs away and the ring races
 
+The slew boost, its detectors and the ready latch described here were removed when the integrator was rebuilt around a pre-bias and a slope-servo start-up (design review R12).
+
 The first whole-loop runs at tt (loop bench from enable, code 25) never reached lock. In every run
 V_DD rose far past the lock voltage of about 0.39 V, and the ring then ran at tens to hundreds of MHz.
 ngspice then needs several thousand time points per microsecond, at about 10 ms of CPU each, so a
