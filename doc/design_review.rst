@@ -171,6 +171,15 @@ run that covers it. A bench that is not built yet is marked as later work and st
      - Loop benches run with a 10 ns largest step (2 % slow ring, about 1 mV of V_DD); the loop's
        frequency is set by the comparator (doc/notes/sim-step-ring.md).
      - every loop bench
+   * - P9
+     - The replica ring sits at its DC point and gives no clock while V_DD rises.
+     - Every whole-loop run: with en high before V_DD rises, the 39 stages stay near V_DD/2 (0.11 to
+       0.14 V at V_DD = 0.26 V, slow_cold); x stands at V_DD, the start-up drives V_DD past 0.6 V and
+       the run stops at the ring's first edge, 29 to 41 us after enable.
+     - blocks every loop row
+     - Open. The ring's NAND is to be held off until V_DD passes a threshold near 0.15 to 0.2 V at
+       every corner, so one clean edge starts the ring (doc/notes/ring-metastable-start.md).
+     - every loop bench; listed in signoff/pending
    * - S1
      - A 0 to 100 uA load step collapses V_DD, and its release can pass 1.1 V.
      - tt, locked at 0.4 V with no load: 100 uA into 100 pF drops V_DD at 1 V/us while the slew boost
