@@ -27,9 +27,9 @@ Rh hs half 1meg
 Vdd1 vdd_fs 0 0.4
 Rdd1 vdd_fs vdd_f 1k
 Xf vbat_f 0 x half vdd_f ibn_pin ibp_f ibnp_f vbat_f vctr rail_integ
-* The start-up's reference gate is held at 0 V, its idle level with vdd at 0.4 V and x at half.
-* Left free, Newton wanders through the start-up and finds no operating point.
-Vsb xf.sb 0 0
+* The start-up's drive diode is held at vbat, its idle level with x at half. Left free,
+* Newton wanders through the start-up and finds no operating point.
+Vdp vbat_f xf.dp 0
 Vpf vpass_f 0 0.4
 Xf_pass vbat 0 g vpass_f ibnp_f rail_pass
 
@@ -70,14 +70,32 @@ Xs vbat_s 0 x2 h2 vdd_s ibn_s ibp_s ibnp_s en_s vctr2 rail_integ
 Vps vpass_s 0 0.4
 Xs_pass vbat 0 vctr2 vpass_s ibnp_s rail_pass
 
-* first-stage hold for the dc sweep: n1 and m at the follower's rest point, the start-up's
-* reference gate at 0 V
+* first-stage hold for the dc sweep: n1 and m at the follower's rest point, vctr just above
 Vn1 n1h 0 0.7
 Rn1 xs.n1 n1h 1e15
 Vm mh 0 0.7
 Rm xs.m mh 1e15
-Rsb xs.sb 0 1e15
+Vvh vh 0 0.85
+Rvh vctr2 vh 1e15
 Idh 0 xs.dh dc 0 ac 0
+
+* third copy for the slope brake: x 100 mV above half, n1, m and vctr held at the rest
+* point, vdd flat at 0.25 V to 10 us, then 6, 12, 18, 24 and 30 mV/us for 6 us each
+XMON3 ibn_r nref 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMON4 ibnp_r nref 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMOP2 ibp_r pref vbat vbat sg13_hv_pmos w=2u l=4u ng=1 m=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMBR ibnp_r ibnp_r vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Vhr hr 0 0.2
+Rhr hr half_r 1meg
+Vxr xr 0 0.3
+Rxr xr x_r 1meg
+Vddr vdd_r 0 pwl(0 0.25 10u 0.25 16u 0.286 22u 0.358 28u 0.466 34u 0.61 40u 0.79)
+Xr vbat 0 x_r half_r vdd_r ibn_r ibp_r ibnp_r vbat vctr_r rail_integ
+Vn1r n1r 0 0.7
+Rn1r xr.n1 n1r 1
+Vmr mr 0 0.7
+Rmr xr.m mr 1
+Vvr vctr_r 0 0.7
 
 .option gmin=1e-15 rshunt=1e14 noopiter
 
@@ -85,7 +103,7 @@ Idh 0 xs.dh dc 0 ac 0
 .param vsg = {vdd > 3 ? 0.65 : (vdd < 1.6 ? 0.8 : 0.74)}
 .nodeset v(xf.n1)={vsg} v(xf.m)={vsg} v(vctr)={vsg+0.15} v(g)={vsg+0.15} v(half)={xref} v(hs)={xref}
 .save v(vbat) v(x) v(half) v(vctr) v(g) v(xd) v(stand) v(xf.n1) v(vctr2) v(xs.tb) v(x2) v(h2)
-+ i(vz) i(vbf) i(vbs) i(vmn) i(vn1) v(vdd_s)
++ i(vz) i(vbf) i(vbs) i(vmn) i(vn1) v(vdd_s) i(vm) i(vmr)
 
 .control
 set num_threads=1
@@ -188,8 +206,8 @@ alter vn1 dc = $n1v
 alter vm dc = $n1v
 alter rn1 = 1
 alter rm = 1
-alter rsb = 1
-dc vxe -0.2 0.2 10m
+alter rvh = 1
+dc vxe -0.2 0.2 5m
 let i1 = -i(vn1)
 meas dc i1z find i1 at=0
 meas dc i1p30 find i1 at=0.03
@@ -206,6 +224,14 @@ echo "i1_m30mv_na = $&i1_m30mv_na"
 echo "i1_150mv_na = $&i1_150mv_na"
 echo "i1_m150mv_na = $&i1_m150mv_na"
 echo "gm1_ns = $&gm1_ns"
+
+* net start-up current drawn from m against the error, vdd steady at the corner's lock
+let isu = -1e9*i(vm)
+meas dc su_0mv_na find isu at=0
+meas dc su_5mv_na find isu at=0.005
+meas dc su_10mv_na find isu at=0.01
+meas dc su_30mv_na find isu at=0.03
+meas dc su_100mv_na find isu at=0.1
 
 * first-stage phase against frequency, same hold, at zero error; then the mirror alone, by
 * a current into its diode
@@ -228,7 +254,7 @@ echo "mirror_pole_khz = $&mirror_pole_khz"
 alter @idh[acmag] = 0
 alter rn1 = 1e15
 alter rm = 1e15
-alter rsb = 1e15
+alter rvh = 1e15
 alter vd0 dc = 0
 alter ven0 dc = 0
 alter @ibn_0[dc] = 0
@@ -254,11 +280,11 @@ meas tran vs1 find v(vctr2) at=$&t_r1
 meas tran vs2 find v(vctr2) at=$&t_r2
 let startup_ramp_mv_per_us = 1000*(vs2 - vs1)/6
 echo "startup_ramp_mv_per_us = $&startup_ramp_mv_per_us"
-* the same with vdd rising at 20 mV/us, where the slope sense should have stopped it
+* the same with vdd rising at 20 mV/us, where the brake outweighs the drive
 meas tran vt1 find v(vctr2) at=43u
 meas tran vt2 find v(vctr2) at=48u
-let ramp_throttled = 1000*(vt2 - vt1)/5
-echo "startup_ramp_throttled_mv_per_us = $&ramp_throttled"
+let ramp_braked = 1000*(vt2 - vt1)/5
+echo "startup_ramp_braked_mv_per_us = $&ramp_braked"
 meas tran vr1 find v(vctr2) at=56u
 meas tran vr2 find v(vctr2) at=78u
 let released_drift_mv = 1000*(vr2 - vr1)
@@ -268,6 +294,10 @@ meas tran vi2 find v(vctr2) at=118u
 let clamp_idle_drift_mv_at_0v8 = 1000*(vi2 - vi1)
 echo "clamp_idle_drift_mv_at_0v8 = $&clamp_idle_drift_mv_at_0v8"
 meas tran vctr_clamp_v find v(vctr2) at=138u
+meas tran t_low when v(vdd_s)=0.2 fall=1 from=139u
+meas tran t_bs when v(xs.tb)=$halfvbat fall=1 from=139u
+let brownout_start_us = (t_bs - t_low)*1e6
+echo "brownout_start_us = $&brownout_start_us"
 meas tran t_bo when v(xs.tb)=$halfvbat rise=1 from=140u
 let brownout_prebias_us = (t_bo - 140e-6)*1e6
 echo "brownout_prebias_us = $&brownout_prebias_us"
@@ -276,6 +306,37 @@ meas tran vctr_bo_v find v(vctr2) at=$&t_bo_end
 let brownout_error_mv = 1000*(vctr_bo_v - $vstandv)
 echo "brownout_error_mv = $&brownout_error_mv"
 meas tran vctr_disabled_2us_v find v(vctr2) at=187u
+
+* slope brake at full drive: net current from m at each slope of the third copy's vdd,
+* and the slope at which it crosses zero
+let isr = -1e9*i(vmr)
+meas tran sr0 avg isr from=8u to=10u
+meas tran sr1 avg isr from=14u to=16u
+meas tran sr2 avg isr from=20u to=22u
+meas tran sr3 avg isr from=26u to=28u
+meas tran sr4 avg isr from=32u to=34u
+meas tran sr5 avg isr from=38u to=40u
+let su_full_na = sr0
+echo "su_full_na = $&su_full_na"
+let srv = vector(6)
+let srv[0] = sr0
+let srv[1] = sr1
+let srv[2] = sr2
+let srv[3] = sr3
+let srv[4] = sr4
+let srv[5] = sr5
+let su_slope_mv_per_us = -1
+let k = 1
+while k < 6
+  if srv[k] < 0
+    let su_slope_mv_per_us = 6*(k - 1) + 6*srv[k-1]/(srv[k-1] - srv[k])
+    break
+  end
+  let k = k + 1
+end
+echo "su_slope_mv_per_us = $&su_slope_mv_per_us"
+let su_30mv_per_us_na = sr5
+echo "su_30mv_per_us_na = $&su_30mv_per_us_na"
 rusage time
 .endc
 .end

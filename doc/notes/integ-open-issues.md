@@ -14,6 +14,26 @@ The PI zero follows rhigh: 6.3 kHz at tt, 4.1 kHz at slow_cold and 11.5 kHz at f
 R_c holds it within about 15 per cent, but its substrate capacitance adds 7 to 12 degrees of lag
 at 43 kHz, so R_c stays rhigh.
 
-The brown-out pre-bias starts 8 to 20 us after vdd falls through 0.2 V, set by the detector's
-nA currents. The start-up's sink leads its source by about 1 us at the onset, which dips vctr by
-about 80 mV for that time.
+The brown-out pre-bias now starts about 1.7 us after vdd falls through 0.2 V at tt, against 8 to
+20 us before; the vdd detector's tail and pull-up are 10 nA.
+
+The two-sided slope servo does not yet lock the whole loop. In whole-loop wakes V_DD rises in bursts
+of 30 to 150 mV/us with stalls of several microseconds between them, and it overshoots lock by 10 to
+50 %, after which the ring races and the run stops with a time step too small at vbat. The servo loop,
+from the net current on C_c through the pass stage to the slope capacitor, has a time constant near
+0.4 us at the gm cell's 250 uS, while the sense diode lags by about 1.5 us and the pass mirror by about
+0.4 us at light load, so the servo limit-cycles. The brake also vanishes with the drive, so when x falls
+to half, nothing but the first stage removes the pass current that was carrying the ramp, and X lags
+V_DD by about 2 us. A sense node fast enough for this loop needs a pedestal several times the sensed
+current, which makes the net drive a small difference of large legs. A weaker servo (brake gain and
+drive both smaller) with a separate, larger drive while V_DD is below 0.2 V is the next step.
+
+After a fast step of vdd the sense capacitor's node is pumped above the sense diode and the limited brake
+lingers while the drive decays: vctr drifts 28 mV in 22 us after a 0.24 V step at tt in the integ bench.
+
+At fast_hot the follower's offset is 3.8 to 4.2 mV, against 0.17 mV for the first cut. Removing the two
+output legs into m brings it to 0.8 mV: with the drive off, the sense and drive diodes float and the
+legs' mirrors, twelve and five times wider, pass their leakage into m at 70 C. A small bleed on bp and
+dn that holds them off at lock should remove it. The follower's operating point also fails at slow_cold
+with the inputs at 0.4 V, which prints an offset of 191 mV there; with the start-up's q node held the
+operating point converges.
