@@ -70,11 +70,13 @@ Xs vbat_s 0 x2 h2 vdd_s ibn_s ibp_s ibnp_s en_s vctr2 rail_integ
 Vps vpass_s 0 0.4
 Xs_pass vbat 0 vctr2 vpass_s ibnp_s rail_pass
 
-* first-stage hold for the dc sweep: n1 and m at the follower's rest point
+* first-stage hold for the dc sweep: n1 and m at the follower's rest point, vctr just above
 Vn1 n1h 0 0.7
 Rn1 xs.n1 n1h 1e15
 Vm mh 0 0.7
 Rm xs.m mh 1e15
+Vvh vh 0 0.85
+Rvh vctr2 vh 1e15
 Idh 0 xs.dh dc 0 ac 0
 
 * third copy for the slope brake: x 100 mV above half, n1, m and vctr held at the rest
@@ -204,6 +206,7 @@ alter vn1 dc = $n1v
 alter vm dc = $n1v
 alter rn1 = 1
 alter rm = 1
+alter rvh = 1
 dc vxe -0.2 0.2 5m
 let i1 = -i(vn1)
 meas dc i1z find i1 at=0
@@ -251,6 +254,7 @@ echo "mirror_pole_khz = $&mirror_pole_khz"
 alter @idh[acmag] = 0
 alter rn1 = 1e15
 alter rm = 1e15
+alter rvh = 1e15
 alter vd0 dc = 0
 alter ven0 dc = 0
 alter @ibn_0[dc] = 0

@@ -106,9 +106,9 @@ XMCT cb cb cn vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58
 XMCN cn cn vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * drive
-* dp carries a fourteenth of the drive, at most 30 nA from ibp. The drive leaves m and
-* enters vctr in equal parts, so the second stage keeps its balance and the start-up has
-* no proportional part. dn2 sits two diodes above vss at the same current.
+* dp carries a fifth of the drive, at most 30 nA from ibp. The drive leaves m and enters
+* vctr in equal parts, so the second stage keeps its balance and the start-up has no
+* proportional part. dn2 sits two diodes above vss.
 XMGD gd q vss vss sg13_hv_nmos w=1u l=2u ng=1 m=13 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMLD dp ibp gd vss sg13_hv_nmos w=0.7u l=4u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u
 XMDD dp dp vbat vbat sg13_hv_pmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -120,18 +120,18 @@ XMDM dc dn ol vss sg13_hv_nmos w=1u l=1u ng=1 m=5 as=0.29p ad=0.29p ps=2.58u pd=
 XMDK m cb dc vss sg13_hv_nmos w=1u l=0.5u ng=1 m=5 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * output switches
-* The legs into m and vctr start together when the pre-bias ends, from a drive and brake
-* that have been running inside the block; the switches' drop is a few per cent of each
-* leg and the same in both.
+* Drive and brake run inside the block during the pre-bias and only their legs into m and
+* vctr are switched, so all four legs start together when it ends. Started from off, the
+* legs' diode nodes slewed at different rates and the common-mode step moved vctr by
+* hundreds of millivolts.
 XMSH oh tq vbat vbat sg13_hv_pmos w=8u l=0.45u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMSO ol tb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * slope brake
-* The sense diode takes a pedestal of 1.2 dp plus the current of C_s, and eight times
-* that leaves vctr and enters m. At zero slope the pedestal takes three quarters of the
-* drive, so the net is 100 nA at full drive and falls to zero at about 15 mV/us on vdd;
-* the pedestal keeps the sense node four times faster than C_s alone would. XMSL, three
-* times the dn2 stack, limits the sensed current to three dp, so the brake stays under
+* The sense diode takes a pedestal of a fifth of dp plus the current of C_s, and eight
+* times that leaves vctr and enters m. The net is about 100 nA at full drive and zero at
+* about 15 mV/us on vdd; the pedestal shortens the sense node's lag by a third. XMSL, a
+* quarter of the dn2 stack, limits the sensed current to one dp, so the brake stays under
 * twice the drive and vanishes with it.
 XCS vdd sd cap_cmim w=23.5u l=23.5u     ; 0.83 pF
 XMSP sd dp vbat vbat sg13_hv_pmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
