@@ -12,8 +12,8 @@ XMPB y b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92
 .ends
 
 .subckt rail_ring vdd vpin vss en clk_ro
-* ring, stopped at the nand while en is low
-Xstage1 s39 en s1 vdd vss rail_ring_nand2
+* ring, stopped at the nand while en is low or V_DD is still low
+Xstage1 s39 run s1 vdd vss rail_ring_nand2
 Xstage2 s1 s2 vdd vss rail_ring_inv
 Xstage3 s2 s3 vdd vss rail_ring_inv
 Xstage4 s3 s4 vdd vss rail_ring_inv
@@ -160,6 +160,20 @@ XMN4 clk_ro bufferb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 XMN5 clk_ro enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP5 clk_ro bufferb stack vpin sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMP6 stack enb vpin vpin sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* start gate
+* While V_DD rises slowly the stages drift to their common DC point, and without noise the ring
+* does not leave it. The nand is held off, so the stages keep alternating levels, until V_DD lets
+* the wide NMOS sink the stack's 43 to 83 nA (0.33 V at slow_cold, 0.23 V at tt, 0.13 V at
+* fast_hot); the first edge then starts the ring at a known supply.
+XMDV low vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMDP1 low vss dp1 vpin sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; long stack keeps the static current near 60 nA
+XMDP2 dp1 vss dp2 vpin sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMDP3 dp2 vss vpin vpin sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMRN1 run enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMRN2 run low vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMRP1 rp enb vpin vpin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRP2 run low rp vpin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * enable inverter
 XMN6 enb en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

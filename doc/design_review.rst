@@ -177,8 +177,9 @@ run that covers it. A bench that is not built yet is marked as later work and st
        0.14 V at V_DD = 0.26 V, slow_cold); x stands at V_DD, the start-up drives V_DD past 0.6 V and
        the run stops at the ring's first edge, 29 to 41 us after enable.
      - blocks every loop row
-     - Open. The ring's NAND is to be held off until V_DD passes a threshold near 0.15 to 0.2 V at
-       every corner, so one clean edge starts the ring (doc/notes/ring-metastable-start.md).
+     - The ring's NAND is held off until V_DD passes 0.23 V (tt), 0.33 V (slow_cold) or 0.13 V
+       (fast_hot), so one clean edge starts the ring (doc/notes/ring-metastable-start.md). The loop
+       still stops before lock, now where the slope servo limit-cycles.
      - every loop bench; listed in signoff/pending
    * - S1
      - A 0 to 100 uA load step collapses V_DD, and its release can pass 1.1 V.

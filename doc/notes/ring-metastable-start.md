@@ -16,10 +16,17 @@ left the point, every stage then switched at once with the pass device carrying 
 the time step collapsed. Silicon would leave the point sooner through device noise, but not at a
 defined V_DD, so the same overshoot can occur there.
 
-## Fix (not built yet)
+## Fix
 
-The ring's NAND must be held off, which keeps its stages in their alternating pattern, until V_DD has
-passed a threshold near 0.15 to 0.2 V at every corner, and then released, so that one clean edge starts
-the ring at a defined supply. The detector needs a threshold below the lowest lock (0.27 V at
-fast_hot) and a static current of a few nA at lock, since it sits in the quiescent budget. Until it is
-built, every loop row stands in signoff/pending.
+The ring's NAND is now held off, which keeps its stages in their alternating pattern, until V_DD has
+passed a threshold, and then released, so that one clean edge starts the ring at a known supply. A
+wide lv NMOS with its gate on vdd sinks the current of a stack of three long lv PMOS from vpin, and a
+NOR with enb gives the NAND's input. A DC sweep of the gate alone puts the threshold at 0.23 V at tt,
+0.33 V at slow_cold and 0.13 V at fast_hot, 0.1 to 0.16 V below the lock of each corner, with 64, 43
+and 83 nA from vpin. A first stack of 10 um devices drew 0.13 to 0.25 uA.
+
+In a whole-loop wake at tt (with the 10 um stack) the ring started at V_DD of about 0.27 V, 31 us
+after enable, V_DD peaked at 0.424 V and came down to 0.392 V with x at half by 42.5 us. The run then
+stopped again with a time step too small at 43.1 us, and a slow_cold wake at 100 uA stopped at 80.2 us.
+The integrator's slope servo limit-cycles near lock (integ-slope-servo.md), which is the next cause to
+remove. The loop rows stay in signoff/pending until a run reaches lock.
