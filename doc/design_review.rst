@@ -303,6 +303,8 @@ Review of the first transistor loop
      - -0.96 mV at tt, 3.42 mV at slow_cold, 0.21 mV at fast_hot, -6.84 mV at ss, 70 C, 1.5 V; about
        1400 ppm/C of drift after a trim at 27 C.
      - degrades trim_error; breaks the drift stretch row
-     - Mirror ratios and branch currents set for a systematic offset under 1 mV at every corner and
-       crossing.
+     - Mirror ratios and branch currents set for a systematic offset under 1 mV. The rebuilt first
+       stage gave -0.26 to 0.17 mV at the three corners and both 1.5 V crossings; with the slope
+       servo added it is 0.06 mV at tt, 0.19 mV at slow_cold and 4.1 mV at fast_hot, where the
+       start-up's output legs leak when the drive is off. Open at fast_hot.
      - offset printed by the integ bench at every corner and in ``make crossings``

@@ -39,6 +39,12 @@ on the schematic netlists (no layout is drawn yet) at the specification's three 
 hbt bcs). Rows measured at 0 and 100 uA show both values in that order. Every row that is not met
 stands in `signoff/pending` with its reason.
 
+No whole-loop run reaches lock yet, so every loop row is open. The blocks work on their own benches
+(integrator_pm and bias_startup are met at every corner), the replica ring now starts at a known V_DD,
+and a tt wake settled to within a few millivolts of lock before the run stopped at 43 us. The
+integrator's slope-servo start-up still limit-cycles near lock, where the simulator's time step
+collapses (doc/notes/ring-metastable-start.md, doc/notes/integ-slope-servo.md).
+
 <!-- results: written by tools/results.py from a signoff run; do not edit by hand -->
 <!-- end of results -->
 
