@@ -36,9 +36,10 @@ Rtie tie_ref 0 10k
 
 .control
 set num_threads=1
-save v(vdd) v(clk_ro) v(q) v(xrail.x)
+save v(vdd) v(clk_ro) v(q) v(xrail.x) v(xrail.xloop.vctr)
 tran 10n 100u uic
 wrdata clk.txt v(clk_ro)
+wrdata loop_wave.txt v(vdd) v(xrail.xloop.vctr) v(clk_ro)
 
 * balance frequency of the copy: R_REF current alone, then with the array at 1 MHz
 meas tran q_a find v(q) at=6u

@@ -33,17 +33,18 @@ its frequency. The linear loop closes the rest.
 
 ## Results
 
-The figures below were written by `tools/results.py` from a `signoff run signoff/dolmen_rail.toml`
-on the schematic netlists (no layout is drawn yet) at the specification's three corners: tt (1.8 V,
-27 C), slow_cold (ss, 1.5 V, 0 C, res, cap and hbt wcs) and fast_hot (ff, 3.3 V, 70 C, res, cap and
-hbt bcs). Rows measured at 0 and 100 uA show both values in that order. Every row that is not met
-stands in `signoff/pending` with its reason.
+No whole-loop run reaches lock yet, so every loop row is open and stands in `signoff/pending`. The
+replica ring now starts at a known V_DD, and a tt wake settled to within a few millivolts of lock
+before the run stopped at 43 us, but the integrator's slope-servo start-up still limit-cycles near
+lock, where the simulator's time step collapses (doc/notes/ring-metastable-start.md,
+doc/notes/integ-slope-servo.md). In `.ci/run` on a clean clone of commit 49cdf2e every loop run either
+stopped that way between 23 and 80 us after enable or ran into its time limit (15 to 30 minutes a run),
+so that run gives no loop figure and takes well over the 30-minute target. The tables below are written by
+`tools/results.py` from a signoff run once the loop rows have figures.
 
-No whole-loop run reaches lock yet, so every loop row is open. The blocks work on their own benches
-(integrator_pm and bias_startup are met at every corner), the replica ring now starts at a known V_DD,
-and a tt wake settled to within a few millivolts of lock before the run stopped at 43 us. The
-integrator's slope-servo start-up still limit-cycles near lock, where the simulator's time step
-collapses (doc/notes/ring-metastable-start.md, doc/notes/integ-slope-servo.md).
+The integ bench alone (`signoff sim signoff/dolmen_rail.toml integ --corner C`, schematic, commit
+99a92cb) gives an integrator phase margin of 91.9, 92.1 and 91.6 degrees, a systematic offset of
+0.06, 0.19 and 4.1 mV and a battery current of 0.28, 0.17 and 0.30 uA at tt, slow_cold and fast_hot.
 
 <!-- results: written by tools/results.py from a signoff run; do not edit by hand -->
 <!-- end of results -->
