@@ -26,6 +26,9 @@ def make_run(tmp_path):
     (run / "spec" / "loop" / "tt" / "post.log").write_text("lock_error_pct = 1.5\ncpu_s = 100.0\n")
     (run / "spec" / "wake" / "tt_iload_0.0" / "post.log").write_text("cpu_s = 50.0\n")
     (run / "spec" / "wake" / "slow_cold_iload_0.0001" / "post.log").write_text("cpu_s = 70.0\n")
+    stopped = run / "spec" / "wake" / "fast_hot_iload_0"
+    stopped.mkdir(parents=True)
+    (stopped / "run.log").write_text("Timestep too small\nvdd_peak_v          =  9.9e-01 at= 3e-05\n")
     return run
 
 
@@ -33,10 +36,13 @@ def test_tables(tmp_path):
     run = make_run(tmp_path)
     rows = results.rows_table(run, LIMITS)
     assert "| lock | loop.lock_error_pct | at least -4 and at most 4 % | 1.5 |  |  | pass, schematic |" in rows
+    unmeasured = results.rows_table(run, {"spec": [{"name": "drift", "figure": "drift.f", "max": 1}]})
+    assert unmeasured[-1].endswith("| not run |")
     assert any(line.startswith("| wake_time |") and "| 40 | 120 |" in line and "fail" in line for line in rows)
     benches, cpu = results.bench_table(run)
     assert cpu == pytest.approx(220.0)
     assert "| loop | vdd_lock | 0.39 |  |  |" in benches
+    assert not any("0.99" in line for line in benches)
 
 
 def test_readme_is_rewritten_between_markers(tmp_path):

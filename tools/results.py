@@ -74,7 +74,7 @@ def rows_table(run, limits):
         limit = " and ".join(bounds) + (f" {spec['unit']}" if "unit" in spec else "")
         cells = [" / ".join(number(v) for v in values[name][corner]) if values[name][corner] else "" for corner in CORNERS]
         state = status.get(name, "not run")
-        if name in values:
+        if netlists.get(name):
             state += ", " + " and ".join(sorted(netlists[name]))
         if spec.get("stretch"):
             state += ", stretch"
@@ -83,13 +83,16 @@ def rows_table(run, limits):
 
 
 def bench_table(run):
+    """Figures of the runs whose post script finished (it prints cpu_s); a stopped run's are partial."""
     figures = defaultdict(lambda: defaultdict(list))
     cpu = 0.0
     for folder in sorted((run / "spec").glob("*/*")):
         if not folder.is_dir():
             continue
         found = run_figures(folder)
-        cpu += found.get("cpu_s", 0.0)
+        if "cpu_s" not in found:
+            continue
+        cpu += found["cpu_s"]
         bench, corner = folder.parent.name, corner_of(folder.name)
         for name in SHOWN.get(bench, []) + ["cpu_s"]:
             if name in found:

@@ -37,16 +37,54 @@ No whole-loop run reaches lock yet, so every loop row is open and stands in `sig
 replica ring now starts at a known V_DD, and a tt wake settled to within a few millivolts of lock
 before the run stopped at 43 us, but the integrator's slope-servo start-up still limit-cycles near
 lock, where the simulator's time step collapses (doc/notes/ring-metastable-start.md,
-doc/notes/integ-slope-servo.md). In `.ci/run` on a clean clone of commit 49cdf2e every loop run either
-stopped that way between 23 and 80 us after enable or ran into its time limit (15 to 30 minutes a run),
-so that run gives no loop figure and takes well over the 30-minute target. The tables below are written by
-`tools/results.py` from a signoff run once the loop rows have figures.
+doc/notes/integ-slope-servo.md).
 
-The integ bench alone (`signoff sim signoff/dolmen_rail.toml integ --corner C`, schematic, commit
-99a92cb) gives an integrator phase margin of 91.9, 92.1 and 91.6 degrees, a systematic offset of
-0.06, 0.19 and 4.1 mV and a battery current of 0.28, 0.17 and 0.30 uA at tt, slow_cold and fast_hot.
+`.ci/run` on a clean clone of commit 49cdf2e, with the shared folder beside it, passed (SIGNOFF OPEN
+for both configurations, 48 Python tests passed) in 39 minutes on 8 cores, 253 CPU minutes in all.
+Every loop run in it either stopped with a time step too small between 23 and 80 us after enable or
+ran into its time limit, so it gave no loop figure; the cpu_s that the block benches printed add up to
+220 s, and the aborted loop runs printed none. The tables below were written by `tools/results.py`
+from that run (build/signoff/dolmen_rail of the clean clone); a row whose cells are empty gave no
+value at that corner.
 
 <!-- results: written by tools/results.py from a signoff run; do not edit by hand -->
+
+| row | figure | limit | tt | slow_cold | fast_hot | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| trim_error | trim.f_error_pct | at least -4 and at most 4 % |  |  |  | fail |
+| trim_error_mismatch | trim.f_error_pct | at least -4 and at most 4 % |  |  |  | fail |
+| line_regulation | line.f_line_pct_per_v | at most 1 %/V |  |  |  | error |
+| load_regulation | load.f_shift_pct | at most 3 % |  |  |  | error |
+| wake_time | wake.t_settle_us | at most 100 us |  |  |  | error |
+| phase_margin | stability.pm_deg | at least 45 deg |  |  |  | error |
+| quiescent | quiescent.iq_ua | at most 4 uA |  |  |  | error |
+| model_agreement | trim.vdd_model_error_mv | at most 10 mV |  |  |  | fail |
+| lock_tt | loop.f_error_pct | at least -4 and at most 4 % |  |  |  | error |
+| lock | loop.lock_error_pct | at least -4 and at most 4 % |  |  |  | error |
+| integrator_pm | integ.pm_deg | at least 45 deg | 91.86 | 92.1 | 91.6 | pass, schematic |
+| bias_startup | startup.t_bias_us | at most 50 us | 1.525 | 5.451 | 0.8316 | pass, schematic |
+| cal_bench | calbench.failures | at most 0 |  |  |  | fail |
+| cal_reset | calreset.unknown_outputs | at most 0 |  |  |  | fail |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  | fail |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  | fail |
+| flow_violations | flow.violations | at most 0 |  |  |  | fail |
+| quiescent_stretch | quiescent.iq_ua | at most 2 uA |  |  |  | not run, stretch |
+| drift | drift.f_drift_ppm_per_c | at most 500 ppm/C |  |  |  | not run, stretch |
+
+| bench | figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| integ | offset_mv | 0.06218 | 0.186 | 4.139 |
+| integ | i1_30mv_na | 0.3573 | 0.2876 | 0.4665 |
+| integ | i1_150mv_na | 1.711 | 1.4 | 2.127 |
+| integ | kp_50k | 0.05052 | 0.05422 | 0.04269 |
+| integ | fz_hz | 6284 | 4221 | 1.175e+04 |
+| integ | iq_ua | 0.2802 | 0.1736 | 0.2962 |
+| integ | cpu_s | 47.7 | 55.3 | 97.4 |
+| startup | t_bias_us | 1.525 | 5.451 | 0.8316 |
+| startup | cpu_s | 6.6 | 7 | 6.5 |
+
+Sum of cpu_s over every run: 220 s.
+
 <!-- end of results -->
 
 ## Use
