@@ -13,8 +13,9 @@ import re
 import sys
 from pathlib import Path
 
+from cpu_time import PATTERN as TIME
+
 PSP_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([0-9.]+(?:e[+-]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*$")
 
