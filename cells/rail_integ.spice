@@ -13,24 +13,27 @@ XMPB ibn ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=5 as=0.29p ad=0.29p ps=2.58
 XMNB ibp ibp vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * input pair
-* Each side is ten units on one degenerated source. One x unit sources into n1 directly and
-* one half unit feeds the mirror, so g_m1 is a tenth of the pair's and the x path has no
-* mirror pole. The other nine units of each side feed the start-up's error detector.
-XMT tail ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=3 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRX tail sx vss rhigh w=0.5u l=131u b=9   ; 3.9 Meg
-XRH tail sh vss rhigh w=0.5u l=131u b=9
-XM1O n1 x sx vbat sg13_hv_pmos w=2u l=5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM1D xd x sx vbat sg13_hv_pmos w=2u l=5u ng=1 m=9 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM2O dh half sh vbat sg13_hv_pmos w=2u l=5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM2D q half sh vbat sg13_hv_pmos w=2u l=5u ng=1 m=9 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* Degenerated, so the output current is (x - half)/4 Meg up to the tail's 40 nA either way.
+* Saturated, it sets the slope of vdd through C_b: 40 nA over 2.6 pF is 15 mV/us.
+XMT tail ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 40 nA
+XRX tail sx vss rhigh w=0.5u l=40u b=9    ; 1.3 Meg, with 1/g_m of the side 4 Meg at tt
+XRH tail sh vss rhigh w=0.5u l=40u b=9
+XM1 n1 x sx vbat sg13_hv_pmos w=8u l=8u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u   ; area for offset
+XM2 dh half sh vbat sg13_hv_pmos w=8u l=8u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * mirror
-* Both sides cascoded from n1, so XM4 and XM6 see the same drain voltage whatever the rest
-* point of the second stage.
-XM4C dh n1 c4 vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM4 c4 dh vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM6C n1 n1 c6 vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM6 c6 dh vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* 0.1 V of degeneration puts the mirror's share of the offset under that of the pair.
+XM4 dh dh s4 vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XR4 s4 vss vss rhigh w=0.5u l=154u b=9   ; 5 Meg
+XM6 n1 dh s6 vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XR6 s6 vss vss rhigh w=0.5u l=154u b=9
+
+* boost
+* 100 nA more from n1 while vdd is below about 0.2 V after the pre-bias, where the ring is
+* dead or too slow to report. It moves vctr at 17 mV/us, so a 100 uA load is met within 15 us.
+XMBI bi ibp vss vss sg13_hv_nmos w=1u l=4u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMBT bt tb bi vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMBL n1 su bt vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * second stage
 * A copy of the pass stage's gm cell at 0.4 of its width and standing current, so its input
@@ -43,13 +46,17 @@ XR9 s9 vss vss rppd w=0.5u l=982u b=0   ; 500k
 * cell by C dV/dt on vctr and turn the pass device on.
 XM10 vctr ibn_pass vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM10S s10 ibn_pass vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM10T vctr tr s10 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRR tb tr vss rhigh w=0.5u l=300u b=9   ; 9 Meg and 0.3 pF: the second half comes back over about 2 us,
+XM10T vctr tr s10 vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; pmos: an nmos here shut at vctr 1 V with a 1.5 V battery
+XRR tq tr vss rhigh w=0.5u l=300u b=9   ; 9 Meg and 0.3 pF: the second half comes back over about 2 us,
 XCR tr vss cap_cmim w=14u l=14u         ; so vctr does not overshoot while n1 follows through R_c
 
 * compensation
-XRC n1 m vss rhigh w=0.5u l=157.4u b=9  ; 4.67 Meg, 3.78 Meg net of the second stage's 1/g_m: zero at 7 kHz
+* C_b closes a fast inner loop from vdd around the pass stage, so the error integrates onto
+* C_b: the outer loop is first order, and a saturated first stage limits the slope of vdd.
+* R_c near 1/g_m of the second stage moves the right half-plane zero of C_c away.
+XRC n1 m vss rhigh w=0.5u l=31u b=9     ; 1 Meg
 XCC m vctr cap_cmim w=63.2u l=63.2u      ; 6 pF
+XCB vdd n1 cap_cmim w=41.6u l=41.6u      ; 2.6 pF: inner loop near 200 kHz, 57 deg with the pass mirror at light load
 
 * pre-bias
 * t sits at vbat while en_bat is low, falls through 7.2 Meg once it rises and is kicked high
@@ -86,66 +93,6 @@ XMSV vss vdd ts ts sg13_hv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.5
 XMSC sg ibp vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; 5 nA
 XMS1 su sg vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMS1L su ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 10 nA: the brown-out pre-bias starts within 1 us
-
-* error detector
-* q takes the nine half units less a 17/16 copy of the nine x units, so it conducts once x
-* stands about 7 mV above half. XMFS drives it to full drive while vdd is below 0.2 V, where
-* the ring is dead.
-XMXD xd xd vss vss sg13_hv_nmos w=1.6u l=4u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u
-XMXM q xd vss vss sg13_hv_nmos w=1.7u l=4u ng=1 as=0.493p ad=0.493p ps=3.98u pd=3.98u
-XMQD q q vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMFS fq sub vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMFR q ibn fq vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-
-* cascode bias
-* Two diodes above vss, so the output mirrors below the cascodes see their diodes' drain
-* voltage at any battery.
-XMCB cb ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 20 nA
-XMCH cb tb en_bat vbat sg13_hv_pmos w=0.5u l=8u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; charges the cascode gates during the pre-bias
-XMCT cb cb cn vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMCN cn cn vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-
-* drive
-* dp carries a fifth of the drive, at most 30 nA from ibp. The drive leaves m and enters
-* vctr in equal parts, so the second stage keeps its balance and the start-up has no
-* proportional part. dn2 sits two diodes above vss.
-XMGD gd q vss vss sg13_hv_nmos w=1u l=2u ng=1 m=13 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMLD dp ibp gd vss sg13_hv_nmos w=0.7u l=4u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u
-XMDD dp dp vbat vbat sg13_hv_pmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMDV vctr dp oh vbat sg13_hv_pmos w=0.5u l=4u ng=1 m=5 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; 150 nA at full drive
-XMDC dn2 dp vbat vbat sg13_hv_pmos w=0.5u l=4u ng=1 m=4 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; four times dp, so dn keeps up with dp
-XMDT dn2 dn2 dn vss sg13_hv_nmos w=1u l=1u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDN dn dn vss vss sg13_hv_nmos w=1u l=1u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDM dc dn ol vss sg13_hv_nmos w=1u l=1u ng=1 m=5 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMDK m cb dc vss sg13_hv_nmos w=1u l=0.5u ng=1 m=5 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-
-* output switches
-* Drive and brake run inside the block during the pre-bias and only their legs into m and
-* vctr are switched, so all four legs start together when it ends. Started from off, the
-* legs' diode nodes slewed at different rates and the common-mode step moved vctr by
-* hundreds of millivolts.
-XMSH oh tq vbat vbat sg13_hv_pmos w=8u l=0.45u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMSO ol tb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-
-* slope brake
-* The sense diode takes a pedestal of a fifth of dp plus the current of C_s, and eight
-* times that leaves vctr and enters m. The net is about 100 nA at full drive and zero at
-* about 15 mV/us on vdd; the pedestal shortens the sense node's lag by a third. XMSL, a
-* quarter of the dn2 stack, limits the sensed current to one dp, so the brake stays under
-* twice the drive and vanishes with it.
-XCS vdd sd cap_cmim w=23.5u l=23.5u     ; 0.83 pF
-XMSP sd dp vbat vbat sg13_hv_pmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMSL sd dn2 sd2 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMSD sd2 sd2 vss vss sg13_hv_nmos w=1u l=1u ng=1 m=3 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMSQ sq tb vbat vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 40 nA into the sense node during
-XMSI sd ibn sq vbat sg13_hv_pmos w=1u l=4u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u    ; the pre-bias charges C_s in time,
-XMSX sd tq sd2 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      ; past the limiter into the sense diode
-XMBV bv sd2 ol vss sg13_hv_nmos w=1u l=1u ng=1 m=24 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMBK vctr cb bv vss sg13_hv_nmos w=1u l=0.5u ng=1 m=24 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMBM bc sd2 vss vss sg13_hv_nmos w=1u l=1u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMBC bp cb bc vss sg13_hv_nmos w=1u l=0.5u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMBP bp bp vbat vbat sg13_hv_pmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMBO m bp oh vbat sg13_hv_pmos w=0.5u l=4u ng=1 m=12 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * vdd clamp
 XMKT ct ibp vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; 5 nA
