@@ -29,26 +29,56 @@ XM6 n1 dh s6 vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XR6 s6 vss vss rhigh w=0.5u l=154u b=9
 
 * boost
-* 100 nA more from n1 while vdd is below about 0.2 V after the pre-bias, where the ring is
-* dead or too slow to report. It moves vctr at 17 mV/us, so a 100 uA load is met within 15 us.
-XMBI bi ibp vss vss sg13_hv_nmos w=1u l=4u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* 60 nA from m and the same into vctr while vdd is below about 0.15 V after the pre-bias, where
+* the ring is dead or too slow to report, so a 100 uA load is met within about 15 us. The current
+* runs through C_c alone. Drawn from n1 it also crossed R_c and the second stage's 1/g_m, which
+* stepped vctr by 100 mV each time the boost came on.
+XMBI bi ibp vss vss sg13_hv_nmos w=1.2u l=4u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u   ; 60 nA
 XMBT bt tb bi vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMBL n1 su bt vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMBL m low bt vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMBS bs ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=6 as=0.29p ad=0.29p ps=2.58u pd=2.58u     ; 60 nA
+XMBQ bq tq bs vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMBU vctr lob bq vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMWP low lob vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMWN low lob vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * second stage
 * A copy of the pass stage's gm cell at 0.4 of its width and standing current, so its input
 * rests at the gm cell's standing point; tied as a diode, it is the pre-bias replica.
 XM9 vctr n1 s9 vss sg13_hv_nmos w=1.6u l=1u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u
 XR9 s9 vss vss rppd w=0.5u l=982u b=0   ; 500k
-* Half of the source is off during the pre-bias, so vctr holds below the standing point
-* and reaches it from below when the pre-bias ends. The bias lines overshoot for a few
-* microseconds after enable, and a replica that tracked them from above would lag the gm
-* cell by C dV/dt on vctr and turn the pass device on.
-XM10 vctr ibn_pass vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM10S s10 ibn_pass vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM10T vctr tr s10 vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; pmos: an nmos here shut at vctr 1 V with a 1.5 V battery
-XRR tq tr vss rhigh w=0.5u l=300u b=9   ; 9 Meg and 0.3 pF: the second half comes back over about 2 us,
-XCR tr vss cap_cmim w=14u l=14u         ; so vctr does not overshoot while n1 follows through R_c
+* During the pre-bias the replica runs at 7/8 of the gm cell's density, so the pass device stays
+* off with some margin: at fast_hot the gm cell, its drain near the battery, ran a few per cent
+* ahead of a replica at full density, and V_DD rose to 0.3 V before the loop had started.
+XM10 vctr ibn_pass vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=3 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM10A vctr ibn_pass vbat vbat sg13_hv_pmos w=1u l=8u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; half a unit
+XM10H s10h ibn_pass vbat vbat sg13_hv_pmos w=1u l=8u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM10S vctr tq s10h vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* kick hold
+* rail_bias's start-up kick overdrives ibn_pass by up to 2 V at fast_hot, and no replica holds vctr
+* against it: vctr reached 2.8 V, and the pass device turned on as soon as its own source recovered.
+* vctr is held at 0 while th is high, for 5.5 us after enable, before the replica takes over.
+XMQH vctr th vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMHE tr en_bat vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; tr at vbat while disabled
+XRR enb tr vss rhigh w=0.5u l=300u b=9   ; 9 Meg and 0.5 pF: 5.5 us
+XCR tr vss cap_cmim w=18.3u l=18.3u
+XMHP thb tr vbat vbat sg13_hv_pmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMHN thb tr vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMGP th thb vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMGN th thb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* replica boost
+* Four more replica units with their sources join the diode for the rest of the pre-bias, so vctr
+* and C_b reach the standing point within a few microseconds. 200 nA alone charged them at 70 mV/us,
+* and the pre-bias ended with n1 short of its level, which stepped vctr up by 0.2 V.
+XM10P s10p ibn_pass vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=14 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM10Q s10q th s10p vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM10R vctr tb s10q vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM9P vctr vctr s9p vss sg13_hv_nmos w=1.6u l=1u ng=1 m=4 as=0.464p ad=0.464p ps=3.78u pd=3.78u
+XR9P s9p s9q vss rppd w=0.5u l=246u b=0   ; 125k
+XM9Q s9q thb s9r vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; switches at the foot: with the gate at a 1.5 V battery
+XM9R s9r tq vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; they would shut at vctr 0.9 V on the drain side
 
 * compensation
 * C_b closes a fast inner loop from vdd around the pass stage, so the error integrates onto
@@ -59,12 +89,12 @@ XCC m vctr cap_cmim w=63.2u l=63.2u      ; 6 pF
 XCB vdd n1 cap_cmim w=41.6u l=41.6u      ; 2.6 pF: inner loop near 200 kHz, 57 deg with the pass mirror at light load
 
 * pre-bias
-* t sits at vbat while en_bat is low, falls through 7.2 Meg once it rises and is kicked high
-* when vdd falls through the detector. While t is high, C_c is shorted and n1 is tied to
+* t sits at vbat while en_bat is low, falls through 11.5 Meg once it rises and is kicked high
+* when vdd falls through the lower detector. While t is high, C_c is shorted and n1 is tied to
 * vctr, so the second stage is a diode at its own standing point. n1 needs its own switch:
 * through R_c alone it lags vctr by microseconds.
 XMTE t en_bat vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XRT enb t vss rhigh w=0.5u l=243u b=9   ; 7.2 Meg
+XRT enb t vss rhigh w=0.5u l=389u b=9   ; 11.5 Meg
 XCT t vss cap_cmim w=26u l=26u          ; 1 pF
 XMTP tb t vbat vbat sg13_hv_pmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMTN tb t vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -85,14 +115,33 @@ XMUH uh sub vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.
 XMUL su ibn uh vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u          ; into su makes its edge sharp
 XMUO su en_bat vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; no kick when the bias wakes
 
-* vdd low detector
-* The pair splits evenly at vdd = n U_T ln 100, about 0.2 V; su is high below it.
+* vdd low detectors
+* Each pair splits evenly where n U_T ln of its width ratio equals vdd: lo is high below 0.13 to
+* 0.17 V and gates the boost, su is high below about 0.06 V and kicks the pre-bias. The kick has
+* its own, lower threshold, since a 100 uA wake can sag back through the boost's. Every device is
+* a 1u/4u unit, so the thresholds rest on unit counts: a 5 nA sink on a long, narrow device moved
+* the first to 0.29 V at fast_hot.
+XMSR sr ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMSD sr sr vss vss sg13_hv_nmos w=1u l=4u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMTS ts ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMSG sg vss ts ts sg13_hv_pmos w=0.5u l=25u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMSV vss vdd ts ts sg13_hv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; W/L 100 times XMSG
-XMSC sg ibp vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; 5 nA
-XMS1 su sg vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMS1L su ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 10 nA: the brown-out pre-bias starts within 1 us
+XMSG sg vss ts ts sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMSV vss vdd ts ts sg13_hv_pmos w=1u l=4u ng=1 m=30 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMSC sg sr vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 5 nA, half the tail
+XMS1 lo sg vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMS1L lo ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMLP lob lo vbat vbat sg13_hv_pmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMLN lob lo vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMTU tu ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMSU gu vss tu tu sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMSW vss vdd tu tu sg13_hv_pmos w=1u l=4u ng=1 m=3 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMSK gu sr vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMU1 su gu vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMU1L su ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 10 nA: the brown-out pre-bias starts within 1 us
+
+* minimum load
+* 1 uA from vdd keeps the pass mirror's diode at 10 nA or more, so its pole stays near 0.6 us at
+* no load. With the domain's 0.5 uA alone the pole sat near 2 us, and the loop through C_b rang.
+XMBD vdd ibp vss vss sg13_hv_nmos w=1u l=4u ng=1 m=20 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * vdd clamp
 XMKT ct ibp vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; 5 nA
