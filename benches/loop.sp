@@ -10,7 +10,9 @@ Cbat vbat 0 1n    ; board decoupling at the battery pin
 Xrail vbat vpin 0 vdd en code0 code1 code2 code3 code4 code5 clk_ro rail
 
 * reference copy of R_REF and C_S at the corner's lock voltage
-* phases held off until 20 us, then at exactly 1 MHz; x_ref is held at half the supply
+* phases held off until 20 us, then at exactly 1 MHz, with the copy's inner node held at half the supply
+* The hold sits on the inner node, since a hold at x_ref would draw R_REF's current through the filter
+* resistor.
 * The held current is integrated on cq by the simulator itself; an average of the sampled
 * current misses charge at the phase edges.
 .param vlock = {vdd > 3 ? 0.27 : (vdd < 1.6 ? 0.48 : 0.39)}
@@ -20,7 +22,7 @@ Vp2 p2_src 0 pulse(0 {vpin} 20.5u 5n 5n 480n 1u)
 Rp2 p2_src p2 1k
 Vref vdd_ref 0 {vlock}
 Vxr xh 0 {vlock/2}
-Rxh x_ref xh 1
+Rxh xfcomp_ref.inner xh 1
 Fq 0 q vxr 1
 Cq q 0 10p
 Xfcomp_ref vdd_ref 0 x_ref half_ref p1 p2

@@ -10,29 +10,34 @@ XRP3 r3 r4 vss rppd w=0.5u l=458u b=0
 XRP4 r4 r5 vss rppd w=0.5u l=458u b=0
 XRP5 r5 r6 vss rppd w=0.5u l=458u b=0
 XRP6 r6 r7 vss rppd w=0.5u l=458u b=0
-XRP7 r7 x vss rppd w=0.5u l=458u b=0
+XRP7 r7 inner vss rppd w=0.5u l=458u b=0
 
 * averaging
-XCX x vss cap_cmim w=24.5u l=24.5u   ; 0.9p: with a half connected and the wiring, the pole sits at 130k
+* The array switches on the inner node, and x follows it through a low-pass that takes out most of
+* the ripple. The filter resistor carries no dc current, so x averages what inner does.
+XCI inner vss cap_cmim w=11u l=11u   ; 0.18p, small since all capacitance on both nodes slows the average
+XRX inner x vss rhigh w=0.5u l=400u b=0   ; 1.3M
+XCX x vss cap_cmim w=5.8u l=5.8u   ; 0.05p, with about 0.09p of the integrator's input
 
 * half supply
-* The lower arm is 9 % shorter, so half sits near 0.476 V_DD. The array takes its charge at the peak
-* of the ripple, so at f = 1/(C_S R_REF) x averages about 2.4 % of V_DD below V_DD/2.
+* The lower arm is 18 % shorter, so half sits near 0.452 V_DD. The array takes its charge at the peak
+* of the inner node's ripple, so at f = 1/(C_S R_REF) x averages about 4.8 % of V_DD below V_DD/2.
 XRU0 vdd h1 vss rhigh w=0.5u l=463u b=0       ; 1.5M each, 34n at 0.4 V
 XRU1 h1 h2 vss rhigh w=0.5u l=463u b=0
 XRU2 h2 h3 vss rhigh w=0.5u l=463u b=0
 XRU3 h3 half vss rhigh w=0.5u l=463u b=0
-XRL0 half l1 vss rhigh w=0.5u l=421u b=0       ; 1.36M each
-XRL1 l1 l2 vss rhigh w=0.5u l=421u b=0
-XRL2 l2 l3 vss rhigh w=0.5u l=421u b=0
-XRL3 l3 vss vss rhigh w=0.5u l=421u b=0
-XCH half vss cap_cmim w=14.1u l=14.1u   ; matches the pole at x at tt
+XRL0 half l1 vss rhigh w=0.5u l=381.3u b=0       ; 1.23M each
+XRL1 l1 l2 vss rhigh w=0.5u l=381.3u b=0
+XRL2 l2 l3 vss rhigh w=0.5u l=381.3u b=0
+XRL3 l3 vss vss rhigh w=0.5u l=381.3u b=0
+XCH half vss cap_cmim w=10u l=10u   ; matches the pole at x at tt
 
 * tie during power-down
-XMT x tie half vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* The tie holds inner, and x with it through the filter resistor, so neither keeps an error.
+XMT inner tie half vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * half A on phi1
-XMXA x phi1 busa vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMXA inner phi1 busa vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; narrow, its gate kicks the small inner node
 XMGA busa phi2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * fixed units
@@ -68,7 +73,7 @@ XCFA_28 busa vss cap_cmim w=1.85u l=1.85u
 XCFA_29 busa vss cap_cmim w=1.85u l=1.85u
 XCFA_30 busa vss cap_cmim w=1.85u l=1.85u
 XCFA_31 busa vss cap_cmim w=1.85u l=1.85u
-XCFA_T busa vss cap_cmim w=2.09u l=2.09u   ; sets 1.00 MHz at code 25 at tt
+XCFA_T busa vss cap_cmim w=1.91u l=1.91u   ; sets 1.00 MHz at code 25 at tt
 
 * code bits
 * A selected bit carries the channel and junctions of its switches, about 0.45f a half. Its last
@@ -131,7 +136,7 @@ XMH0A s0a selb0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p 
 XC0A_0 s0a vss cap_cmim w=1.18u l=1.18u   ; half unit less the 0.45f of its switches
 
 * half B on phi2
-XMXB x phi2 busb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMXB inner phi2 busb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMGB busb phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * fixed units
@@ -167,7 +172,7 @@ XCFB_28 busb vss cap_cmim w=1.85u l=1.85u
 XCFB_29 busb vss cap_cmim w=1.85u l=1.85u
 XCFB_30 busb vss cap_cmim w=1.85u l=1.85u
 XCFB_31 busb vss cap_cmim w=1.85u l=1.85u
-XCFB_T busb vss cap_cmim w=2.09u l=2.09u
+XCFB_T busb vss cap_cmim w=1.91u l=1.91u
 
 * bit 5
 XMS5B busb sel5 s5b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u

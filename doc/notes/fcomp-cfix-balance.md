@@ -11,3 +11,7 @@ Together they add about 6 % to the charge drawn from x each period.
 C_fix was cut to 62 units (31 a half). The same run then balanced at 1.006 MHz. The code range becomes
 0.71 to 1.44 of the nominal C_S, still centred on the corners' spread, which put the balance at about
 0.82 MHz at slow_cold and 1.21 MHz at fast_hot for code 25.
+
+The phase switches, narrowed to 0.15 um for the small inner node, carry less channel charge away from
+it at each edge. The balance of code 25 at tt fell from 0.9995 to 0.9957 MHz, and the trim unit of each
+half went from 2.09 to 1.91 um square, which gives 1.0001 MHz.
