@@ -13,3 +13,14 @@ run goes straight to gmin stepping. The operating point then converges at tt, sl
 and the two 1.5 V crossings. The deck stops with an error if the offset exceeds 80 mV or the
 supply current is negative. The transient copy is off in its operating point and is switched on
 for the dc sweep by dc sources, with its own sb held for that sweep only.
+
+With the slope servo replaced by C_b and the boost, the follower's operating point failed again at
+tt and slow_cold, and the transient fallback left the pre-bias timer high, so n1 was tied to vctr
+and the offset read 170 mV. The follower's detector output su is now held at 0 V, its level with
+vdd at 0.4 V, in place of the old drive diode, and the pre-bias timer, the brown-out kick and the
+clamp of the follower get nodesets at their idle levels. A fresh operating point at 0.12 V of common
+mode still fell back to a transient one at tt and read 4 mV of false offset, so the common-mode runs
+are now dc sweeps from the corner's common mode, with a controlled source moving half with x. The
+two copies held near lock were disabled at the operating point and broke it at slow_cold; their
+battery now rises at 1 us, so they are unpowered and trivially solved there. Every operating point
+and sweep now stops the run if the pre-bias timer of the copy it solves is found high.
