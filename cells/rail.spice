@@ -5,7 +5,7 @@
 Xbias vbat vss en vpin ibn ibp ibn_pass en_bat rail_bias
 
 * replica ring
-Xring vdd vpin vss en clk_ro rail_ring
+Xring vdd vpin vss en clk_ro held rail_ring
 
 * phases
 Xphase vpin vss clk_ro en code0 code1 code2 code3 code4 code5 phi1 phi2
@@ -18,7 +18,7 @@ Xfcomp vdd vss x_comp half phi1 phi2
 + rail_fcomp
 
 * error integrator
-Xinteg vbat vss x_integ half vdd ibn ibp ibn_pass en_bat vctr rail_integ
+Xinteg vbat vss x_integ half vdd ibn ibp ibn_pass en_bat vctr held rail_integ
 
 * pass stage
 Xpass vbat vss vctr vdd ibn_pass rail_pass

@@ -1,4 +1,4 @@
-.subckt rail_integ vbat vss x half vdd ibn ibp ibn_pass en_bat vctr
+.subckt rail_integ vbat vss x half vdd ibn ibp ibn_pass en_bat vctr held
 * junction areas: as=ad=w*0.29u, ps=pd=2*(w+0.29u) a finger
 
 * enable
@@ -29,18 +29,19 @@ XM6 n1 dh s6 vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XR6 s6 vss vss rhigh w=0.5u l=154u b=9
 
 * boost
-* 60 nA from m and the same into vctr while vdd is below about 0.15 V after the pre-bias, where
-* the ring is dead or too slow to report, so a 100 uA load is met within about 15 us. The current
-* runs through C_c alone. Drawn from n1 it also crossed R_c and the second stage's 1/g_m, which
-* stepped vctr by 100 mV each time the boost came on.
+* 60 nA from m and the same into vctr while the ring's start gate holds it off (held high, at
+* V_DD under 0.13 V at fast_hot, 0.23 V at tt, 0.33 V at slow_cold), so vctr makes most of its travel
+* to a 100 uA load before the ring reports. The current runs through C_c alone. Drawn from n1 it
+* also crossed R_c and the second stage's 1/g_m, which stepped vctr by 100 mV each time the boost
+* came on.
 XMBI bi ibp vss vss sg13_hv_nmos w=1.2u l=4u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u   ; 60 nA
 XMBT bt tb bi vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMBL m low bt vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMBL m held bt vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMBS bs ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=6 as=0.29p ad=0.29p ps=2.58u pd=2.58u     ; 60 nA
 XMBQ bq tq bs vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMBU vctr lob bq vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMWP low lob vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMWN low lob vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMBU vctr heldb bq vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMHD heldb held vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMHU heldb ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 10 nA
 
 * second stage
 * A copy of the pass stage's gm cell at 0.4 of its width and standing current, so its input
@@ -90,7 +91,7 @@ XCB vdd n1 cap_cmim w=41.6u l=41.6u      ; 2.6 pF: inner loop near 200 kHz, 57 d
 
 * pre-bias
 * t sits at vbat while en_bat is low, falls through 11.5 Meg once it rises and is kicked high
-* when vdd falls through the lower detector. While t is high, C_c is shorted and n1 is tied to
+* when vdd falls through the detector. While t is high, C_c is shorted and n1 is tied to
 * vctr, so the second stage is a diode at its own standing point. n1 needs its own switch:
 * through R_c alone it lags vctr by microseconds.
 XMTE t en_bat vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -115,26 +116,17 @@ XMUH uh sub vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.
 XMUL su ibn uh vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u          ; into su makes its edge sharp
 XMUO su en_bat vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; no kick when the bias wakes
 
-* vdd low detectors
-* Each pair splits evenly where n U_T ln of its width ratio equals vdd: lo is high below 0.13 to
-* 0.17 V and gates the boost, su is high below about 0.06 V and kicks the pre-bias. The kick has
-* its own, lower threshold, since a 100 uA wake can sag back through the boost's. Every device is
-* a 1u/4u unit, so the thresholds rest on unit counts: a 5 nA sink on a long, narrow device moved
-* the first to 0.29 V at fast_hot.
+* vdd low detector
+* The pair splits evenly where vdd = n U_T ln 3, so su is high below about 0.06 V and kicks the
+* pre-bias when V_DD collapses with en high. Every device is a 1u/4u unit, so the threshold rests on
+* unit counts: a 5 nA sink on a long, narrow device moved a threshold of this kind to 0.29 V at
+* fast_hot.
 XMSR sr ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMSD sr sr vss vss sg13_hv_nmos w=1u l=4u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMTS ts ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMSG sg vss ts ts sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMSV vss vdd ts ts sg13_hv_pmos w=1u l=4u ng=1 m=30 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMSC sg sr vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 5 nA, half the tail
-XMS1 lo sg vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMS1L lo ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMLP lob lo vbat vbat sg13_hv_pmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMLN lob lo vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMTU tu ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMSU gu vss tu tu sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMSW vss vdd tu tu sg13_hv_pmos w=1u l=4u ng=1 m=3 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMSK gu sr vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMSK gu sr vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 5 nA, half the tail
 XMU1 su gu vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMU1L su ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 10 nA: the brown-out pre-bias starts within 1 us
 

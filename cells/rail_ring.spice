@@ -11,7 +11,7 @@ XMPA y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92
 XMPB y b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 .ends
 
-.subckt rail_ring vdd vpin vss en clk_ro
+.subckt rail_ring vdd vpin vss en clk_ro held
 * ring, stopped at the nand while en is low or V_DD is still low
 Xstage1 s39 run s1 vdd vss rail_ring_nand2
 Xstage2 s1 s2 vdd vss rail_ring_inv
@@ -166,16 +166,73 @@ XMP6 stack enb vpin vpin sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps
 * does not leave it. The nand is held off, so the stages keep alternating levels, until V_DD lets
 * the wide NMOS sink the stack's 43 to 83 nA (0.33 V at slow_cold, 0.23 V at tt, 0.13 V at
 * fast_hot); the first edge then starts the ring at a known supply.
-XMDV low vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMDP1 low vss dp1 vpin sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; long stack keeps the static current near 60 nA
+XMDV held vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMDP1 held vss dp1 vpin sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; long stack keeps the static current near 60 nA
 XMDP2 dp1 vss dp2 vpin sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMDP3 dp2 vss vpin vpin sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMRN1 run enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMRN2 run low vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMRN2 run held vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMRP1 rp enb vpin vpin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMRP2 run low rp vpin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRP2 run held rp vpin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * enable inverter
 XMN6 enb en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP7 enb en vpin vpin sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* wire estimates of the dummy outputs, the shifter and the start gate
+* Without them these nodes held only junctions, and gear stopped with a time step too small at
+* the shifter's edges in most whole-loop runs.
+Cfree1 free1 vss 0.5f
+Cfree2 free2 vss 0.5f
+Cfree3 free3 vss 0.5f
+Cfree4 free4 vss 0.5f
+Cfree5 free5 vss 0.5f
+Cfree6 free6 vss 0.5f
+Cfree7 free7 vss 0.5f
+Cfree8 free8 vss 0.5f
+Cfree9 free9 vss 0.5f
+Cfree10 free10 vss 0.5f
+Cfree11 free11 vss 0.5f
+Cfree12 free12 vss 0.5f
+Cfree13 free13 vss 0.5f
+Cfree14 free14 vss 0.5f
+Cfree15 free15 vss 0.5f
+Cfree16 free16 vss 0.5f
+Cfree17 free17 vss 0.5f
+Cfree18 free18 vss 0.5f
+Cfree19 free19 vss 0.5f
+Cfree20 free20 vss 0.5f
+Cfree22 free22 vss 0.5f
+Cfree23 free23 vss 0.5f
+Cfree24 free24 vss 0.5f
+Cfree25 free25 vss 0.5f
+Cfree26 free26 vss 0.5f
+Cfree27 free27 vss 0.5f
+Cfree28 free28 vss 0.5f
+Cfree29 free29 vss 0.5f
+Cfree30 free30 vss 0.5f
+Cfree31 free31 vss 0.5f
+Cfree32 free32 vss 0.5f
+Cfree33 free33 vss 0.5f
+Cfree34 free34 vss 0.5f
+Cfree35 free35 vss 0.5f
+Cfree36 free36 vss 0.5f
+Cfree37 free37 vss 0.5f
+Cfree38 free38 vss 0.5f
+Cfree39 free39 vss 0.5f
+Cwtap tap vss 1f
+Cwtapb tapb vss 1f
+Cwsense sense vss 1f
+Cwshift shift vss 1f
+Cwmirror mirror vss 1f
+Cwfoot foot vss 1f
+Cwshiftb shiftb vss 1f
+Cwbuffer buffer vss 1f
+Cwbufferb bufferb vss 1f
+Cwstack stack vss 1f
+Cwheld held vss 1f
+Cwdp1 dp1 vss 1f
+Cwdp2 dp2 vss 1f
+Cwrun run vss 1f
+Cwrp rp vss 1f
 .ends
