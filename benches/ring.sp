@@ -14,7 +14,7 @@ Rpin pin vpin 50
 Ven enable 0 pulse(0 {vpin} 20n 2n 2n 1 2)
 Ren enable en 1k
 
-Xring vdd vpin 0 en clk_ro rail_ring
+Xring vdd vpin 0 en clk_ro held rail_ring
 
 * clk_ro load, one inverter input and its wire estimate
 Xload clk_ro load vpin 0 rail_ring_inv
