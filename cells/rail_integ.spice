@@ -13,11 +13,11 @@ XMPB ibn ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=5 as=0.29p ad=0.29p ps=2.58
 XMNB ibp ibp vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * input pair
-* Degenerated, so the output current is (x - half)/4 Meg up to the tail's 40 nA either way.
-* Saturated, it sets the slope of vdd through C_b: 40 nA over 2.6 pF is 15 mV/us.
+* Degenerated, so the output current is (x - half)/6.5 Meg, 0.15 uS, up to the tail's 40 nA either
+* way. Through C_b it sets the slope of vdd, 8 mV/us for 0.1 V of error.
 XMT tail ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 40 nA
-XRX tail sx vss rhigh w=0.5u l=40u b=9    ; 1.3 Meg, with 1/g_m of the side 4 Meg at tt
-XRH tail sh vss rhigh w=0.5u l=40u b=9
+XRX tail sx vss rhigh w=0.5u l=100u b=9   ; 3.25 Meg, with 1/g_m of the side 6.5 Meg at tt
+XRH tail sh vss rhigh w=0.5u l=100u b=9
 XM1 n1 x sx vbat sg13_hv_pmos w=8u l=8u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u   ; area for offset
 XM2 dh half sh vbat sg13_hv_pmos w=8u l=8u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
@@ -29,15 +29,15 @@ XM6 n1 dh s6 vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XR6 s6 vss vss rhigh w=0.5u l=154u b=9
 
 * boost
-* 60 nA from m and the same into vctr while the ring's start gate holds it off (held high, at
+* 120 nA from m and the same into vctr while the ring's start gate holds it off (held high, at
 * V_DD under 0.13 V at fast_hot, 0.23 V at tt, 0.33 V at slow_cold), so vctr makes most of its travel
 * to a 100 uA load before the ring reports. The current runs through C_c alone. Drawn from n1 it
 * also crossed R_c and the second stage's 1/g_m, which stepped vctr by 100 mV each time the boost
 * came on.
-XMBI bi ibp vss vss sg13_hv_nmos w=1.2u l=4u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u   ; 60 nA
+XMBI bi ibp vss vss sg13_hv_nmos w=2.4u l=4u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u   ; 120 nA
 XMBT bt tb bi vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMBL m held bt vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMBS bs ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=6 as=0.29p ad=0.29p ps=2.58u pd=2.58u     ; 60 nA
+XMBS bs ibn vbat vbat sg13_hv_pmos w=1u l=4u ng=1 m=12 as=0.29p ad=0.29p ps=2.58u pd=2.58u    ; 120 nA
 XMBQ bq tq bs vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMBU vctr heldb bq vbat sg13_hv_pmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMHD heldb held vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -87,15 +87,15 @@ XM9R s9r tq vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.16p ad=1.16p ps=8.58u pd
 * R_c near 1/g_m of the second stage moves the right half-plane zero of C_c away.
 XRC n1 m vss rhigh w=0.5u l=31u b=9     ; 1 Meg
 XCC m vctr cap_cmim w=63.2u l=63.2u      ; 6 pF
-XCB vdd n1 cap_cmim w=41.6u l=41.6u      ; 2.6 pF: inner loop near 200 kHz, 57 deg with the pass mirror at light load
+XCB vdd n1 cap_cmim w=34.6u l=34.6u      ; 1.8 pF: at 2.6 pF the inner loop rang at 125 kHz with no load at fast_hot
 
 * pre-bias
-* t sits at vbat while en_bat is low, falls through 11.5 Meg once it rises and is kicked high
+* t sits at vbat while en_bat is low, falls through 7.2 Meg once it rises and is kicked high
 * when vdd falls through the detector. While t is high, C_c is shorted and n1 is tied to
 * vctr, so the second stage is a diode at its own standing point. n1 needs its own switch:
 * through R_c alone it lags vctr by microseconds.
 XMTE t en_bat vbat vbat sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XRT enb t vss rhigh w=0.5u l=389u b=9   ; 11.5 Meg
+XRT enb t vss rhigh w=0.5u l=243u b=9   ; 7.2 Meg
 XCT t vss cap_cmim w=26u l=26u          ; 1 pF
 XMTP tb t vbat vbat sg13_hv_pmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMTN tb t vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
