@@ -3,9 +3,7 @@
 
 * battery
 .param vbattery = 1.5
-Vbat vbat_src 0 pwl(0 0 0.2u {vbattery})
-Rbat vbat_src vbat 1
-Cbat vbat 0 1n    ; board decoupling at the battery pin
+Vbat vbat 0 pwl(0 0 0.2u {vbattery})
 
 .include benches/pins.inc
 Xrail vbat vpin 0 vdd en code0 code1 code2 code3 code4 code5 clk_ro rail

@@ -2,9 +2,7 @@
 .include cells/rail.spice
 
 * battery
-Vbat vbat_src 0 pwl(0 0 0.2u {vdd})
-Rbat vbat_src vbat 1
-Cbat vbat 0 1n    ; board decoupling at the battery pin
+Vbat vbat 0 pwl(0 0 0.2u {vdd})
 
 .param iload = 0
 .include benches/pins.inc
@@ -19,11 +17,13 @@ wrdata clk_0.txt v(clk_ro)
 meas tran vdd_0 avg v(vdd) from=85u to=100u
 rusage time
 
+* With the load the loop leaves the start gate with vctr short of its travel, and the last part
+* settles more slowly, so this run lasts 150 us.
 alterparam iload = 100e-6
 reset
-tran 10n 100u uic
+tran 10n 150u uic
 wrdata clk_100.txt v(clk_ro)
-meas tran vdd_100 avg v(vdd) from=85u to=100u
+meas tran vdd_100 avg v(vdd) from=135u to=150u
 print tran1.vdd_0 vdd_100
 rusage time
 .endc

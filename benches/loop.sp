@@ -2,9 +2,7 @@
 .include cells/rail.spice
 
 * battery
-Vbat vbat_src 0 pwl(0 0 0.2u {vdd})
-Rbat vbat_src vbat 1
-Cbat vbat 0 1n    ; board decoupling at the battery pin
+Vbat vbat 0 pwl(0 0 0.2u {vdd})
 
 .include benches/pins.inc
 Xrail vbat vpin 0 vdd en code0 code1 code2 code3 code4 code5 clk_ro rail

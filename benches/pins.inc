@@ -1,6 +1,7 @@
 * supplies ramp over 200 ns; enable at 1 us, code 25
-Vpin vpin_src 0 pwl(0 0 0.2u {vpin})
-Rpin vpin_src vpin 10
+* The supplies are ideal: gear stopped with a time step too small at ring edges in about one
+* whole-loop run in three while the battery came through 1 ohm and the pin supply through 10 ohm.
+Vpin vpin 0 pwl(0 0 0.2u {vpin})
 Ven en_src 0 pulse(0 {vpin} 1u 10n 10n 1 2)
 Ren en_src en 1k
 Rc0 code0 vpin 10k

@@ -2,9 +2,7 @@
 .include cells/rail.spice
 
 * battery
-Vbat vbat_src 0 pwl(0 0 0.2u {vdd})
-Rbat vbat_src vbat 1
-Cbat vbat 0 1n    ; board decoupling at the battery pin
+Vbat vbat 0 pwl(0 0 0.2u {vdd})
 
 .include benches/pins.inc
 .include benches/load_sink.inc

@@ -2,13 +2,10 @@
 .include cells/rail.spice
 
 * battery
-Vbat vbat_src 0 pwl(0 0 0.2u {vdd})
-Rbat vbat_src vbat 1
-Cbat vbat 0 1n    ; board decoupling at the battery pin
+Vbat vbat 0 pwl(0 0 0.2u {vdd})
 
 * pin supply, enable from 1 to 70 us and again from 90 us, code 25
-Vpin vpin_src 0 pwl(0 0 0.2u {vpin})
-Rpin vpin_src vpin 10
+Vpin vpin 0 pwl(0 0 0.2u {vpin})
 Ven en_src 0 pwl(0 0 1u 0 1.01u {vpin} 70u {vpin} 70.01u 0 90u 0 90.01u {vpin})
 Ren en_src en 1k
 Rc0 code0 vpin 10k
