@@ -306,5 +306,88 @@ Review of the first transistor loop
      - Mirror ratios and branch currents set for a systematic offset under 1 mV. The rebuilt first
        stage gave -0.26 to 0.17 mV at the three corners and both 1.5 V crossings; with the slope
        servo added it is 0.06 mV at tt, 0.19 mV at slow_cold and 4.1 mV at fast_hot, where the
-       start-up's output legs leak when the drive is off. Open at fast_hot.
+       start-up's output legs leak when the drive is off. The servo and its legs are gone (L1); the
+       degenerated pair of the rebuilt integrator gave -0.08 to -0.01 mV at the five corners of the
+       integ bench.
      - offset printed by the integ bench at every corner and in ``make crossings``
+
+Loop rebuilt around C_b
+-----------------------
+
+The slope servo of revision 3 never locked a whole loop. Its failure and the faults met while the
+integrator was rebuilt around a capacitor from vdd to the Miller node are below. Each was found in
+whole-loop wakes from enable at the three corners at 0 and 100 uA, or in the block benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 10 35 25
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - A slope servo that moves vctr fast enough for a 100 uA wake cannot be stable.
+     - Its time constant is C_L s / (G dvctr/dt), about 0.2 us for 15 mV/us and a 30 us wake into
+       100 uA, against 1.5 us of sense-diode lag and 0.5 us of pass-mirror lag; tt, no load: V_DD ran
+       from 0.24 to 0.42 V at 40 to 50 mV/us, passed lock before the first clk_ro edge and limit-cycled.
+     - blocks every loop row
+     - C_b from vdd to n1 closes a fast loop around the pass stage, so currents into n1 set the slope of
+       V_DD and the loop through the ring is first order; a degenerated first stage and a boost into
+       C_c replace the servo (doc/notes/integ-servo-lag.md).
+     - loop, wake and stability benches at every corner
+   * - L2
+     - The vdd-low detector read 0.29 V as low at fast_hot.
+     - With rail_bias's currents the sink made by a long, narrow device from a 1u/4u diode set the
+       threshold above the fast_hot lock.
+     - boost on at lock
+     - Every detector device is a 1u/4u unit, the sink is a unit copy of half the tail.
+     - integ bench (kick threshold at every corner)
+   * - L3
+     - A 100 uA wake sagged back through the boost's detector and kicked a brown-out pre-bias.
+     - slow_cold, 100 uA: V_DD climbed to 0.19 V on the boost, sagged to 0.16 V when it stopped, and the
+       falling edge restarted the pre-bias.
+     - blocks wake_time at 100 uA
+     - The kick has its own detector at about 0.05 V; the boost runs while the ring's start gate holds
+       the ring off (0.13, 0.23 and 0.33 V at fast_hot, tt and slow_cold).
+     - wake bench at 100 uA; ``make brownout``
+   * - L4
+     - The second stage lost half its source at high vctr with a 1.5 V battery.
+     - slow_cold, 100 uA: an NMOS switch from the battery shut at vctr near 1 V, XM9 turned off and V_DD
+       jumped from 0.08 to 0.45 V in 3 us.
+     - blocks wake_time at slow_cold
+     - The switch is a PMOS (doc/notes/integ-second-stage-switch.md).
+     - wake bench at slow_cold, 100 uA
+   * - L5
+     - With C_b on n1 the pre-bias neither settled nor held against rail_bias's kick.
+     - tt: the pre-bias ended with vctr 0.1 V short of the standing point; fast_hot: the kick drove vctr
+       to 2.8 V and the pass device turned on as its source recovered.
+     - blocks wake_time
+     - vctr is held at 0 for 5.5 us after enable, then four more replica units settle it within about
+       3 us, at 7/8 of the gm cell's density (doc/notes/integ-prebias-nested.md).
+     - integ bench (prebias_error_mv); wake bench at every corner
+   * - L6
+     - A boost drawn from n1 crossed R_c and stepped vctr.
+     - tt, no load: vctr stepped by about 100 mV each time the boost came on, and the start became a
+       relay oscillation between 0.13 and 0.19 V.
+     - blocks wake_time
+     - The boost draws from m and sources into vctr, so its current crosses C_c alone.
+     - wake bench at every corner
+   * - L7
+     - The loop through C_b rang with no load.
+     - fast_hot, no load: the pass mirror's diode near 5 to 15 nA put its pole near 0.6 to 2 us, and
+       V_DD rang at about 125 kHz for about 60 us.
+     - degrades wake_time and phase_margin at 0 uA
+     - A 1 uA minimum load from vdd, C_b of 1.8 pF and a first stage of 0.15 uS
+       (doc/notes/integ-inner-loop-ringing.md). The first step after the pre-bias still overshoots to
+       about 0.46 V at fast_hot with no load, because the boost runs until the start gate releases.
+     - stability and wake benches at 0 uA
+   * - L8
+     - Gear stopped with a time step too small at the ring's level-shifter edges.
+     - About one whole-loop run in three stopped between 30 and 100 us, reported at vbat or vpin.
+     - voids every loop row
+     - Wire estimates on the shifter, start gate and dummy outputs; ideal supply ramps; reltol 1e-4
+       (doc/notes/sim-integration-method.md).
+     - every loop bench

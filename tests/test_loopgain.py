@@ -11,7 +11,7 @@ def loop(frequency, gain=2 * np.pi * 25e3, zero=8e3, pole=150e3):
     return gain * (s + 2 * np.pi * zero) / s ** 2 / (1 + s / (2 * np.pi * pole))
 
 
-def traces(gain_of, drift=0.5e-3, ripple=20e-3, ring=1.03e6, stop=110e-6, step=5e-9):
+def traces(gain_of, drift=0.5e-3, ripple=20e-3, ring=1.03e6, stop=160e-6, step=5e-9):
     time = np.arange(0, stop, step)
     half = 0.2 + 0.01 * np.exp(-time / 30e-6)
     injected = np.zeros_like(time)

@@ -18,9 +18,9 @@ import numpy as np
 import cpu_time
 import ringfreq
 
-TONES_HZ = 15.625e3 * np.arange(1, 6)
+TONES_HZ = 1 / 96e-6 * np.arange(1, 6)
 TONE_V = 1e-3
-WINDOW = 64e-6
+WINDOW = 96e-6
 THRESHOLD = 0.6
 
 
