@@ -29,7 +29,11 @@ Esh xf_pass.deg hs xc xd 1
 Rh hs half 1meg
 Vdd1 vdd_fs 0 0.4
 Rdd1 vdd_fs vdd_f 1k
-Xf vbat_f 0 x half vdd_f ibn_pin ibp_f ibnp_f vbat_f vctr rail_integ
+* start gate inputs of the copies, held low
+Rheldf held_f 0 10k
+Rhelds held_s 0 10k
+Rheldl held_l 0 10k
+Xf vbat_f 0 x half vdd_f ibn_pin ibp_f ibnp_f vbat_f vctr held_f rail_integ
 * The detector's output is held at 0 V, its level with vdd at 0.4 V. Left free, Newton wanders
 * through the boost and finds no operating point.
 Vsu xf.su 0 0
@@ -59,11 +63,11 @@ Ibp_0 0 ibp_s 0
 Ibnp_0 ibnp_s 0 0
 
 * vdd of the second copy
-* 0 V through the pre-bias, up to the corner's lock from 25 to 45 us, a short to 0.1 V at 55 us,
+* 0 V through the pre-bias, up to the corner's lock from 25 to 45 us, a short to 0 V at 55 us,
 * 0.8 V from 100.5 us and 1.0 V from 147.5 us; vd0 sets it for the dc sweeps. A fall pulls
 * C_b dV out of n1, so the brown-out falls from lock, as a short of the domain would, and not
 * from the clamp's 1 V.
-Vdd2 vdd_p 0 pwl(0 0 25u 0 45u {vlock} 55u {vlock} 56u 0.1 100u 0.1 100.5u 0.8 147u 0.8 147.5u 1.0)
+Vdd2 vdd_p 0 pwl(0 0 25u 0 45u {vlock} 55u {vlock} 56u 0 100u 0 100.5u 0.8 147u 0.8 147.5u 1.0)
 Vd0 vdd_sr vdd_p 0
 Rdd2 vdd_sr vdd_s 1k
 Rx2a vdd_s xt 2meg
@@ -72,7 +76,7 @@ Vxe x2 xt 0
 XCX2 x2 0 cap_cmim w=28.3u l=28.3u
 Rh2a vdd_s h2 2meg
 Rh2b h2 0 2meg
-Xs vbat_s 0 x2 h2 vdd_s ibn_s ibp_s ibnp_s en_s vctr2 rail_integ
+Xs vbat_s 0 x2 h2 vdd_s ibn_s ibp_s ibnp_s en_s vctr2 held_s rail_integ
 Vps vpass_s 0 0.4
 Xs_pass vbat 0 vctr2 vpass_s ibnp_s rail_pass
 
@@ -98,14 +102,14 @@ Vdd27 vdd_27s 0 pwl(0 0 25u 0 43u 0.27)
 Rdd27 vdd_27s vdd_27 1k
 Rl27a vdd_27 in_27 2meg
 Rl27b in_27 0 2meg
-Xl27 vbat_l 0 in_27 in_27 vdd_27 ibn_27 ibp_27 ibnp_l en_l vctr_27 rail_integ
+Xl27 vbat_l 0 in_27 in_27 vdd_27 ibn_27 ibp_27 ibnp_l en_l vctr_27 held_l rail_integ
 Ibn_30 ibn_30 0 pwl(0 0 10u 0 12u 50n 172u 50n 173u 0)
 Ibp_30 0 ibp_30 pwl(0 0 10u 0 12u 50n 172u 50n 173u 0)
 Vdd30 vdd_30s 0 pwl(0 0 25u 0 45u 0.30)
 Rdd30 vdd_30s vdd_30 1k
 Rl30a vdd_30 in_30 2meg
 Rl30b in_30 0 2meg
-Xl30 vbat_l 0 in_30 in_30 vdd_30 ibn_30 ibp_30 ibnp_l en_l vctr_30 rail_integ
+Xl30 vbat_l 0 in_30 in_30 vdd_30 ibn_30 ibp_30 ibnp_l en_l vctr_30 held_l rail_integ
 
 .option gmin=1e-15 rshunt=1e14 noopiter
 

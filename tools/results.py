@@ -27,7 +27,7 @@ SHOWN = {
     "line": ["f_low_mhz", "f_high_mhz", "vdd_low", "vdd_high"],
     "load": ["f_0_mhz", "f_100_mhz", "vdd_0", "vdd_100"],
     "quiescent": ["iq_ua", "ibat_ua", "ipin_ua"],
-    "integ": ["offset_mv", "i1_30mv_na", "i1_150mv_na", "kp_50k", "fz_hz", "iq_ua"],
+    "integ": ["offset_mv", "i1_30mv_na", "i1_150mv_na", "gm1_ns", "boost_na", "prebias_error_mv", "iq_ua"],
     "startup": ["t_bias_us"],
 }
 

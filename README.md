@@ -13,23 +13,30 @@ and a current mirror. A 6-bit code trims C_S.
         │                 │                          │
    rail_bias ──bias──► rail_integ ──vctr──► rail_pass ──► vdd ──┬── load domain
    beta multiplier,    two-stage Miller     gm cell, 1:100      │
-   start-up, en        integrator, pre-     mirror, pass,       ├── rail_ring ──clk_ro──┐
-   shifted to vbat,    bias, slope-servo    vctr clamp,         │   39 lv stages,       │
-   vpin-good gate      start-up, vdd clamp  100 pF              │   shift to vpin       │
-                          ▲     ▲                               │                       ▼
-                          x   half                              │            rail_phase (vpin)
+   start-up, en        integrator, C_b      mirror, pass,       ├── rail_ring ──clk_ro──┐
+   shifted to vbat,    from vdd, pre-bias,  vctr clamp,         │   39 lv stages, start │
+   vpin-good gate      boost, vdd clamp     100 pF              │   gate, shift to vpin │
+                          ▲     ▲     ▲                         │                       ▼
+                          x   half   held ◄─────────────────────┤            rail_phase (vpin)
                           │     │                               │       phi1/phi2, sel/selb, tie
                         rail_fcomp ◄──────── vdd ───────────────┘                       │
-                        R_REF, C_S on a bus per half, tie switch, vdd/2 divider, C_X ◄──┘
+                        R_REF, C_S on a bus per half, x filter, tie, vdd/2 divider ◄────┘
                           ▲ code[5:0]
 ```
 
-While en is low the bias is off, vctr is held at 0, the ring stops at its NAND and tie joins x to
-half, so no false error is kept on C_X through a power-down. When en_bat rises, a pre-bias pulse
-holds vctr at the gm cell's standing point while the bias settles. The start-up then pulls current
-from the integrating side of R_c while V_DD is below about 0.2 V or x stands above half, and a
-capacitor on vdd brakes it, so V_DD rises at a limited slope that falls to zero as the ring nears
-its frequency. The linear loop closes the rest.
+The integrator's Miller capacitor C_c sits between its two stages, and a second capacitor C_b
+runs from vdd to the first stage's output. C_b closes a fast loop around the pass stage, so every
+current that the first stage delivers sets the slope of V_DD, and the loop through the ring is first
+order. The first stage is a degenerated pair of about 0.15 uS that saturates at 40 nA.
+
+While en is low the bias is off, vctr is held at 0, the ring stops at its NAND and tie joins the
+comparator to half, so no false error is kept through a power-down. When en_bat rises, vctr is held
+at 0 for about 5.5 us while rail_bias's start-up kick settles, and a replica of the gm cell then
+pre-biases vctr to just under the gm cell's standing point until about 8.5 us. A boost of 120 nA then
+moves vctr through C_c while the ring's start gate still holds the ring off (held high), which carries
+the pass current to a heavy load before the ring can report, and the loop closes the rest. A minimum
+load of 1 uA keeps the pass mirror's pole fast with no load, and a collapse of V_DD with en high
+starts the pre-bias again.
 
 ## Results
 
