@@ -40,19 +40,17 @@ starts the pre-bias again.
 
 ## Results
 
-No whole-loop run reaches lock yet, so every loop row is open and stands in `signoff/pending`. The
-replica ring now starts at a known V_DD, and a tt wake settled to within a few millivolts of lock
-before the run stopped at 43 us, but the integrator's slope-servo start-up still limit-cycles near
-lock, where the simulator's time step collapses (doc/notes/ring-metastable-start.md,
-doc/notes/integ-slope-servo.md).
+The rebuilt loop locks. In scratch decks of the whole loop from enable, on the schematic with ideal
+supply ramps and gear at reltol 1e-4, V_DD settled at 0.3931 V at tt, 0.484 V at slow_cold and
+0.2844 V at fast_hot with no load, and at 0.3929, 0.4820 and 0.2844 V at 100 uA after 100 us. The
+wake bench, run through `signoff sim` at slow_cold and tt with 100 uA, gave t_settle_us of 79.6 and
+62.0, and the stability bench with 64 us of tones gave 66.8 deg at 27.6 kHz at tt and 73.6 deg at
+27.6 kHz at fast_hot with no load. The integ bench at tt gives integrator_pm 89.3 deg, an offset of
+-0.08 mV and a first stage of 149 nS. None of these comes from a whole signoff run: the loop rows stay
+in `signoff/pending` until one confirms them, and `.ci/run` has not been run on this commit.
 
-`.ci/run` on a clean clone of commit 49cdf2e, with the shared folder beside it, passed (SIGNOFF OPEN
-for both configurations, 48 Python tests passed) in 39 minutes on 8 cores, 253 CPU minutes in all.
-Every loop run in it either stopped with a time step too small between 23 and 80 us after enable or
-ran into its time limit, so it gave no loop figure; the cpu_s that the block benches printed add up to
-220 s, and the aborted loop runs printed none. The tables below were written by `tools/results.py`
-from that run (build/signoff/dolmen_rail of the clean clone); a row whose cells are empty gave no
-value at that corner.
+The tables below are still those of the clean-clone CI run of commit 49cdf2e (39 minutes on 8 cores),
+before the integrator was rebuilt; `tools/results.py` rewrites them from the next run.
 
 <!-- results: written by tools/results.py from a signoff run; do not edit by hand -->
 
