@@ -1,12 +1,15 @@
 * supply order: vpin lost at lock, then a battery that rises before vpin
-* en is held high by the bench in both runs, the worst case for the pin domain
+* en is held high in the first run and follows vpin in the second, the worst case for each order
 .include cells/rail.spice
 
 * first run: vpin falls from 60 to 62 us; second run: battery up over 20 us, vpin only from 60 us
 .param order = 0
 Vbat vbat 0 pwl(0 0 {order ? 20u : 0.2u} {vdd})
 Vpin vpin 0 pwl(0 0 0.2u {order ? 0 : vpin} 60u {order ? 0 : vpin} 62u {order ? vpin : 0})
-Ven en_src 0 pwl(0 0 1u 0 1.01u {vpin})
+* en: held high from 1 us in the first run; in the second it follows vpin, since no pin-domain
+* driver can hold it high while vpin is still at 0
+Ven en_held 0 pwl(0 0 1u 0 1.01u {vpin})
+Ben en_src 0 v = {1 - order}*v(en_held) + {order}*v(vpin)
 Ren en_src en 1k
 Rc0 code0 vpin 10k
 Rc1 code1 0 10k

@@ -186,8 +186,11 @@ run that covers it. A bench that is not built yet is marked as later work and st
      - tt, locked at 0.4 V with no load: 100 uA into 100 pF drops V_DD at 1 V/us while the slew boost
        adds about 20 uA/us.
      - loses the domain's state; overstress
-     - Open: needs a fast path from vdd to the pass gate. The stepped run with bounds on the lowest
-       and highest V_DD is not built yet.
+     - Open: needs a fast path from vdd to the pass gate. ``make load-step`` at tt on the loop
+       rebuilt around C_b (doc/runs/load-step.tt.txt): V_DD fell from 0.393 V to 0 V, the ring
+       stopped from 80 to about 125 us, the brown-out kick restarted the wake, and at 165 to 180 us
+       V_DD was 0.391 V with f_RO at 0.949 MHz; the peak stayed at 0.393 V. The release step and the
+       slow_cold and fast_hot corners were not run.
      - listed in signoff/pending (load_step_run)
    * - S2
      - The loop can latch at the vdd clamp if the shifter or rail_phase cannot follow a fast ring.
@@ -306,9 +309,10 @@ Review of the first transistor loop
      - Mirror ratios and branch currents set for a systematic offset under 1 mV. The rebuilt first
        stage gave -0.26 to 0.17 mV at the three corners and both 1.5 V crossings; with the slope
        servo added it is 0.06 mV at tt, 0.19 mV at slow_cold and 4.1 mV at fast_hot, where the
-       start-up's output legs leak when the drive is off. The servo and its legs are gone (L1); the
-       degenerated pair of the rebuilt integrator gave -0.08 to -0.01 mV at the five corners of the
-       integ bench.
+       start-up's output legs leak when the drive is off. The servo and its legs are gone (L1). On
+       the integrator rebuilt around C_b, the integ bench gave -0.083, -0.007 and -0.114 mV at tt,
+       slow_cold and fast_hot (signoff run of 2026-12-23 on commit 13ffd2a) and -0.100 mV at both
+       1.5 V crossings (``make crossings``, doc/runs/crossings.txt).
      - offset printed by the integ bench at every corner and in ``make crossings``
 
 Loop rebuilt around C_b
@@ -391,3 +395,37 @@ whole-loop wakes from enable at the three corners at 0 and 100 uA, or in the blo
      - Wire estimates on the shifter, start gate and dummy outputs; ideal supply ramps; reltol 1e-4
        (doc/notes/sim-integration-method.md).
      - every loop bench
+   * - L9
+     - The stability bench fitted its tones over the 100 uA wake's tail.
+     - Signoff run of 2026-12-23 on commit 13ffd2a: with 100 uA, |T| never fell through 1 at tt and
+       fast_hot and rose and fell from tone to tone at slow_cold, while x - half was still 20 mV off
+       balance when the window opened at 64 us.
+     - voids phase_margin at 100 uA
+     - Tones of 3 mV; the 100 uA run lasts 240 us, so its 96 us window opens at 144 us
+       (doc/notes/stability-window-tail.md). ``signoff sim`` of the six runs on 2026-12-23: 68.0,
+       67.4 and 71.7 deg with no load and 83.0, 87.1 and 81.1 deg with 100 uA at tt, slow_cold and
+       fast_hot, with the crossover at 13 to 15 kHz with 100 uA.
+     - stability bench
+   * - L10
+     - The integ bench's operating points failed at slow_cold.
+     - Signoff run of 2026-12-23 on commit 13ffd2a: Newton, gmin and source stepping failed in a dc
+       sweep at slow_cold, so integrator_pm had no value there.
+     - voids integrator_pm
+     - A guess for every node, the second copy unpowered at the operating point and one ramp sweep
+       (doc/notes/integ-op-newton.md). ``signoff sim`` and ``make crossings`` on 2026-12-23: 87.2 to
+       90.7 deg at the five corners.
+     - integ bench; ``make crossings``
+   * - L11
+     - The supply-order bench held en high over an unpowered pin domain.
+     - fast_hot, battery first: en at 1.32 V through 1 kOhm for 59 us with vpin at 0 V; the run
+       stopped with a time step too small at en while vpin rose.
+     - voids the battery-first case of R8
+     - In that run en follows vpin (doc/notes/supply-order-en-unpowered.md).
+     - ``make supply-order``
+   * - L12
+     - The wake overshoots at fast_hot with no load and is slow at slow_cold with 100 uA.
+     - Signoff run of 2026-12-23 on commit 13ffd2a: peak V_DD 0.447 V against 0.284 V settled (57 %)
+       at fast_hot with no load; 79.6 us to within 2 % at slow_cold with 100 uA.
+     - misses the architecture's 10 % and 70 us budgets; wake_time and the 1.1 V goal are met
+     - Open: the boost runs until the start gate releases (L7). Listed in ``signoff/pending``.
+     - wake bench

@@ -19,7 +19,7 @@ import cpu_time
 import ringfreq
 
 TONES_HZ = 1 / 96e-6 * np.arange(1, 6)
-TONE_V = 1e-3
+TONE_V = 3e-3
 WINDOW = 96e-6
 THRESHOLD = 0.6
 

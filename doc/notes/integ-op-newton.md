@@ -24,3 +24,20 @@ are now dc sweeps from the corner's common mode, with a controlled source moving
 two copies held near lock were disabled at the operating point and broke it at slow_cold; their
 battery now rises at 1 us, so they are unpowered and trivially solved there. Every operating point
 and sweep now stops the run if the pre-bias timer of the copy it solves is found high.
+
+With the kick hold, the replica boost and the minimum load, the follower's operating point failed
+again at tt, slow_cold and ss_hot_1v5, and which corners failed changed with any small edit of the
+deck. Even from the true solution on every node of rail_integ, Newton failed while the bench's own
+diodes of the 50 nA lines started from 0 V, and gmin stepping then took a path that hung on the
+whole deck. The bench now gives a guess for every node of the follower, the bias lines included,
+one set for each battery voltage, and no longer sets noopiter, so Newton converges from the guesses
+at once at all five corners.
+
+The second copy, disabled at the battery, held floating nodes whose levels rest on leakage, and it
+broke the same operating point. Its battery and that of its pass stage now rise at 1 us, so both are
+unpowered there, and the dc sweeps run after a reset with the parameter sweep at 1, which switches
+them on and gives them guesses of their own. A dc sweep that began at vdd 0 V failed at slow_cold
+even so, because every sweep starts from a fresh operating point. One sweep of a ramp now takes vdd
+from lock down to 50 mV, where held goes high for the boost's reading, and on to 0 V and back up
+to 0.3 V for the brown-out detector. The brown-out short now goes to 20 mV, since the detector
+trips near 50 mV and a short to 0.1 V no longer kicked the pre-bias.

@@ -1,0 +1,19 @@
+# Records of the make targets
+
+Each file here is the printed output of one make target, written by `tee` and not edited. The
+records from brownout.tt.txt down were made on 2026-12-23, on clones of commit 13ffd2a, whose
+circuits are those of this tree; a bench change that a run carried is named beside it. The first
+three name the commit that recorded them.
+
+| file | target | made on | result |
+| --- | --- | --- | --- |
+| pass_dc.slow_cold.txt | `make pass-dc` | 93e423f, the rail_pass of this tree | saturation margins of rail_pass |
+| phase.txt | `make phase` | a5fb510, the rail_phase of this tree | gap, selects and cost of rail_phase |
+| fcomp.txt | `make fcomp` | 3972ee7, the rail_fcomp of this tree | ripple, pole and lag at x |
+| brownout.tt.txt | `make brownout` | 13ffd2a | V_DD shorted to 0 at lock relocks to 0.393 V, peak 0.393 V |
+| toggle.tt.txt | `make toggle` | 13ffd2a | en low for 20 us at lock, then relock to 0.393 V, peak 0.396 V |
+| relock.tt.txt | `make relock` | 13ffd2a | from V_DD at the clamp back to 0.393 V |
+| load-step.tt.txt | `make load-step` | 13ffd2a | fails: V_DD falls to 0 V and the wake restarts (design review S1) |
+| crossings.txt | `make crossings` | 13ffd2a with the integ bench of this tree | integrator_pm 88.5 and 89.3 deg, offset -0.10 mV at both crossings |
+| ring.txt | `make ring` | 13ffd2a | f_RO from 0.25 to 1.1 V at the three corners |
+| supply-order.fast_hot.txt | `make supply-order` | 13ffd2a with the supply-order bench of this tree | see the file |
