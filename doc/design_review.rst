@@ -81,13 +81,16 @@ run that covers it. A bench that is not built yet is marked as later work and st
      - destructive overstress
      - en_bat gated by an hv vpin-good detector, shifter with a defined off state, vdd clamp that
        works without vpin.
-     - supply-order run at fast_hot (``make supply-order``, later work); startup bench
+     - ``make supply-order`` at fast_hot on 2026-12-23 (doc/runs/supply-order.fast_hot.txt): peak V_DD
+       0.286 V with vpin lost at lock and 0.451 V with the battery first; startup bench
    * - R9
      - Whole-loop decks exceed the CPU budget.
      - Fourier gain at four tones from separate settles costs 40 CPU minutes a corner.
      - blocks phase_margin in CI
      - One run per load with tones at harmonics of one fundamental; every loop bench under 300 us of
-       simulated time; CPU time printed by every bench.
+       simulated time; CPU time printed by every bench. On the loop rebuilt around C_b a run still
+       takes 125 to 1320 CPU s against the 6 CPU minutes, and CI more than 30 minutes; both stand in
+       ``signoff/pending`` (sim_budget_run, sim_budget_ci).
      - ``cpu_s`` of every bench in the CI log
    * - R10
      - The trim range was off-centre.

@@ -40,17 +40,24 @@ starts the pre-bias again.
 
 ## Results
 
-The rebuilt loop locks. In scratch decks of the whole loop from enable, on the schematic with ideal
-supply ramps and gear at reltol 1e-4, V_DD settled at 0.3931 V at tt, 0.484 V at slow_cold and
-0.2844 V at fast_hot with no load, and at 0.3929, 0.4820 and 0.2844 V at 100 uA after 100 us. The
-wake bench, run through `signoff sim` at slow_cold and tt with 100 uA, gave t_settle_us of 79.6 and
-62.0, and the stability bench with 64 us of tones gave 66.8 deg at 27.6 kHz at tt and 73.6 deg at
-27.6 kHz at fast_hot with no load. The integ bench at tt gives integrator_pm 89.3 deg, an offset of
--0.08 mV and a first stage of 149 nS. None of these comes from a whole signoff run: the loop rows stay
-in `signoff/pending` until one confirms them, and `.ci/run` has not been run on this commit.
+The tables below are written by `tools/results.py` from the clean-clone CI run of 2026-12-23 on
+commit 5a42799 (`.ci/run` with an empty HOME; the commit after it changes only this README, the
+records in doc/runs, the design review and `signoff/pending`). Every row is judged on the
+schematic, with no layout extracted. The run took 50.7 minutes on 8 cores, 43 of them in the spec
+check and 7 in the planted R_REF fault, which lock_tt caught; two make targets shared the cores for
+its first 15 minutes, so its cpu_s figures read higher than those of an unshared run (line at
+fast_hot took 1105 CPU s in the run of commit 13ffd2a, 1544 here). The verdict was SIGNOFF OPEN for
+both configurations: every row of the loop is met at tt, slow_cold and fast_hot, and what fails
+stands in `signoff/pending`. Figures with a slash are at 0 / 100 uA.
 
-The tables below are still those of the clean-clone CI run of commit 49cdf2e (39 minutes on 8 cores),
-before the integrator was rebuilt; `tools/results.py` rewrites them from the next run.
+Not met, and listed in `signoff/pending`: whole-loop runs take more than 6 CPU minutes and CI more
+than 30 minutes; the wake overshoots by 57 % at fast_hot with no load (peak 0.447 V, under the 1.1 V
+goal) and takes 79.6 us at slow_cold with 100 uA, against the architecture's 10 % and 70 us; a load
+step of 0 to 100 uA in 1 us takes V_DD to 0 V, and the brown-out kick brings it back
+(doc/runs/load-step.tt.txt). The integ bench's pre-bias leaves vctr 181 mV under the standing point
+at fast_hot (41 mV at tt); the wake there still settles in 27 and 51 us. `doc/loop_settling.png`
+is the loop bench at tt from `make sim` on 2026-12-23, and doc/runs/README.md lists the make
+targets' records.
 
 <!-- results: written by tools/results.py from a signoff run; do not edit by hand -->
 
@@ -58,37 +65,66 @@ before the integrator was rebuilt; `tools/results.py` rewrites them from the nex
 | --- | --- | --- | --- | --- | --- | --- |
 | trim_error | trim.f_error_pct | at least -4 and at most 4 % |  |  |  | fail |
 | trim_error_mismatch | trim.f_error_pct | at least -4 and at most 4 % |  |  |  | fail |
-| line_regulation | line.f_line_pct_per_v | at most 1 %/V |  |  |  | error |
-| load_regulation | load.f_shift_pct | at most 3 % |  |  |  | error |
-| wake_time | wake.t_settle_us | at most 100 us |  |  |  | error |
-| phase_margin | stability.pm_deg | at least 45 deg |  |  |  | error |
-| quiescent | quiescent.iq_ua | at most 4 uA |  |  |  | error |
+| line_regulation | line.f_line_pct_per_v | at most 1 %/V | 0.03577 | 0.03127 | 0.1097 | pass, schematic |
+| load_regulation | load.f_shift_pct | at most 3 % | 0.01889 | 0.1671 | 0.0096 | pass, schematic |
+| wake_time | wake.t_settle_us | at most 100 us | 14.44 / 62.01 | 34.98 / 79.59 | 26.87 / 51.05 | pass, schematic |
+| phase_margin | stability.pm_deg | at least 45 deg | 67.97 / 82.97 | 67.38 / 87.13 | 71.71 / 81.09 | pass, schematic |
+| quiescent | quiescent.iq_ua | at most 4 uA | 2.607 |  |  | pass, schematic |
 | model_agreement | trim.vdd_model_error_mv | at most 10 mV |  |  |  | fail |
-| lock_tt | loop.f_error_pct | at least -4 and at most 4 % |  |  |  | error |
-| lock | loop.lock_error_pct | at least -4 and at most 4 % |  |  |  | error |
-| integrator_pm | integ.pm_deg | at least 45 deg | 91.86 | 92.1 | 91.6 | pass, schematic |
+| lock_tt | loop.f_error_pct | at least -4 and at most 4 % | -1.086 |  |  | pass, schematic |
+| lock | loop.lock_error_pct | at least -4 and at most 4 % | -1.127 | -1.507 | -0.03818 | pass, schematic |
+| integrator_pm | integ.pm_deg | at least 45 deg | 89.29 | 90.71 | 87.2 | pass, schematic |
 | bias_startup | startup.t_bias_us | at most 50 us | 1.525 | 5.451 | 0.8316 | pass, schematic |
 | cal_bench | calbench.failures | at most 0 |  |  |  | fail |
 | cal_reset | calreset.unknown_outputs | at most 0 |  |  |  | fail |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  | fail |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  | fail |
 | flow_violations | flow.violations | at most 0 |  |  |  | fail |
-| quiescent_stretch | quiescent.iq_ua | at most 2 uA |  |  |  | not run, stretch |
+| quiescent_stretch | quiescent.iq_ua | at most 2 uA | 2.607 |  |  | not run, schematic, stretch |
 | drift | drift.f_drift_ppm_per_c | at most 500 ppm/C |  |  |  | not run, stretch |
 
 | bench | figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
-| integ | offset_mv | 0.06218 | 0.186 | 4.139 |
-| integ | i1_30mv_na | 0.3573 | 0.2876 | 0.4665 |
-| integ | i1_150mv_na | 1.711 | 1.4 | 2.127 |
-| integ | kp_50k | 0.05052 | 0.05422 | 0.04269 |
-| integ | fz_hz | 6284 | 4221 | 1.175e+04 |
-| integ | iq_ua | 0.2802 | 0.1736 | 0.2962 |
-| integ | cpu_s | 47.7 | 55.3 | 97.4 |
+| integ | offset_mv | -0.08271 | -0.006545 | -0.1144 |
+| integ | i1_30mv_na | 4.479 | 3.623 | 5.761 |
+| integ | i1_150mv_na | 21.65 | 17.77 | 26.78 |
+| integ | gm1_ns | 149.4 | 120.9 | 192.1 |
+| integ | boost_na | 126.4 | 125 | 126.4 |
+| integ | prebias_error_mv | -40.78 | -38.69 | -180.8 |
+| integ | iq_ua | 1.277 | 1.264 | 1.301 |
+| integ | cpu_s | 24.4 | 30.8 | 23 |
+| line | f_low_mhz | 0.9894 | 0.8119 | 1.218 |
+| line | f_high_mhz | 0.9888 | 0.8114 | 1.216 |
+| line | vdd_low | 0.3931 | 0.4839 | 0.2845 |
+| line | vdd_high | 0.393 | 0.4839 | 0.2844 |
+| line | cpu_s | 1076 | 971.3 | 1544 |
+| load | f_0_mhz | 0.9893 | 0.8118 | 1.216 |
+| load | f_100_mhz | 0.9891 | 0.8105 | 1.216 |
+| load | vdd_0 | 0.3931 | 0.484 | 0.2844 |
+| load | vdd_100 | 0.3931 | 0.4839 | 0.2844 |
+| load | cpu_s | 1192 | 966.1 | 1506 |
+| loop | f_ro_mhz | 0.9891 | 0.8117 | 1.216 |
+| loop | f_target_mhz | 1 | 0.8241 | 1.216 |
+| loop | lock_error_pct | -1.127 | -1.507 | -0.03818 |
+| loop | vdd_lock | 0.393 | 0.4839 | 0.2842 |
+| loop | x_ripple_mv | 26.05 | 29.05 | 22.03 |
+| loop | cpu_s | 546.4 | 471.2 | 698.2 |
+| quiescent | iq_ua | 2.607 |  |  |
+| quiescent | ibat_ua | 2.392 |  |  |
+| quiescent | ipin_ua | 0.2152 |  |  |
+| quiescent | cpu_s | 473.1 |  |  |
+| stability | fc_khz | 26.8 / 13.52 | 24.72 / 13.15 | 28.95 / 14.73 |
+| stability | pm_deg | 67.97 / 82.97 | 67.38 / 87.13 | 71.71 / 81.09 |
+| stability | cpu_s | 844.9 / 1072 | 756.9 / 888.9 | 1036 / 1131 |
 | startup | t_bias_us | 1.525 | 5.451 | 0.8316 |
-| startup | cpu_s | 6.6 | 7 | 6.5 |
+| startup | cpu_s | 5.4 | 5.9 | 5.7 |
+| wake | t_settle_us | 14.44 / 62.01 | 34.98 / 79.59 | 26.87 / 51.05 |
+| wake | vdd_final | 0.3931 / 0.3928 | 0.4839 / 0.4806 | 0.2844 / 0.2844 |
+| wake | vdd_peak_v | 0.3938 / 0.3929 | 0.5005 / 0.4819 | 0.447 / 0.2844 |
+| wake | overshoot_pct | 0.2016 / 0.03338 | 3.411 / 0.2805 | 57.18 / 0.009636 |
+| wake | cpu_s | 611.4 / 401.4 | 412.7 / 150.1 | 679.6 / 402.7 |
 
-Sum of cpu_s over every run: 220 s.
+Sum of cpu_s over every run: 17927 s.
 
 <!-- end of results -->
 

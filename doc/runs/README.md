@@ -16,4 +16,4 @@ three name the commit that recorded them.
 | load-step.tt.txt | `make load-step` | 13ffd2a | fails: V_DD falls to 0 V and the wake restarts (design review S1) |
 | crossings.txt | `make crossings` | 13ffd2a with the integ bench of this tree | integrator_pm 88.5 and 89.3 deg, offset -0.10 mV at both crossings |
 | ring.txt | `make ring` | 13ffd2a | f_RO from 0.25 to 1.1 V at the three corners |
-| supply-order.fast_hot.txt | `make supply-order` | 13ffd2a with the supply-order bench of this tree | see the file |
+| supply-order.fast_hot.txt | `make supply-order` | 13ffd2a with the supply-order bench of this tree | peak V_DD 0.286 V with vpin lost at lock, 0.451 V with the battery first |
