@@ -41,8 +41,8 @@ starts the pre-bias again.
 ## Results
 
 The tables below are written by `tools/results.py` from the clean-clone CI run of 2026-12-23 on
-commit 5a42799 (`.ci/run` with an empty HOME; the commit after it changes only this README, the
-records in doc/runs, the design review and `signoff/pending`). Every row is judged on the
+commit 5a42799 (`.ci/run` with an empty HOME; the commits after it change only documents and
+`signoff/pending`, and `.ci/run` on a clean clone of 52d2c5e gave the same verdict in 46.9 minutes). Every row is judged on the
 schematic, with no layout extracted. The run took 50.7 minutes on 8 cores, 43 of them in the spec
 check and 7 in the planted R_REF fault, which lock_tt caught; two make targets shared the cores for
 its first 15 minutes, so its cpu_s figures read higher than those of an unshared run (line at
