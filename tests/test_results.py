@@ -41,14 +41,17 @@ def test_tables(tmp_path):
     assert any(line.startswith("| wake_time |") and "| 40 | 120 |" in line and "fail" in line for line in rows)
     benches, cpu = results.bench_table(run)
     assert cpu == pytest.approx(220.0)
-    assert "| loop | vdd_lock | 0.39 |  |  |" in benches
+    assert "| loop | vdd_lock | 0.39 |  |  | no row |" in benches
+    marked, _ = results.bench_table(run, results.bench_netlists(run, LIMITS))
+    assert "| loop | vdd_lock | 0.39 |  |  | schematic |" in marked
     assert not any("0.99" in line for line in benches)
 
 
 def test_readme_is_rewritten_between_markers(tmp_path):
     run = make_run(tmp_path)
     readme = tmp_path / "README.md"
-    readme.write_text(f"intro\n{results.BEGIN}\nstale figures\n{results.END}\noutro\n")
+    begin, end = results.markers("run")
+    readme.write_text(f"intro\n{begin}\nstale figures\n{end}\noutro\n")
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "lock"\nfigure = "loop.lock_error_pct"\nmin = -4\nmax = 4\n')
     assert results.main([str(run), str(readme), str(limits)]) == 0
@@ -59,7 +62,7 @@ def test_readme_is_rewritten_between_markers(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     readme = tmp_path / "README.md"
-    readme.write_text(f"{results.BEGIN}\n{results.END}\n")
+    readme.write_text("\n".join(results.markers("none")) + "\n")
     limits = tmp_path / "limits.toml"
     limits.write_text("")
     assert results.main([str(tmp_path / "none"), str(readme), str(limits)]) == 1
@@ -68,3 +71,12 @@ def test_missing_run_fails(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(ValueError):
         results.corner_of("nokit_corner")
+
+
+def test_readme_without_markers_fails(tmp_path):
+    run = make_run(tmp_path)
+    readme = tmp_path / "README.md"
+    readme.write_text("\n".join(results.markers("rail_fcomp")) + "\n")
+    limits = tmp_path / "limits.toml"
+    limits.write_text("")
+    assert results.main([str(run), str(readme), str(limits)]) == 1

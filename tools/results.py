@@ -2,9 +2,9 @@
 """Write the README's results tables from a signoff run.
 
 Usage: results.py RUN_FOLDER README [LIMITS]
-  RUN_FOLDER  build/signoff/dolmen_rail of a `signoff run` (its spec/ and report.json are read)
-  README      the file whose text between the two results markers is replaced
-  LIMITS      the locked limits file (default signoff/dolmen_rail.limits.toml)
+  RUN_FOLDER  build/signoff/NAME of a `signoff run` (its spec/ and report.json are read)
+  README      the file whose text between the two markers of NAME is replaced
+  LIMITS      the locked limits file (default signoff/NAME.limits.toml)
 """
 import csv
 import json
@@ -14,8 +14,6 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-BEGIN = "<!-- results: written by tools/results.py from a signoff run; do not edit by hand -->"
-END = "<!-- end of results -->"
 CORNERS = ("tt", "slow_cold", "fast_hot")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
 
@@ -30,6 +28,12 @@ SHOWN = {
     "integ": ["offset_mv", "i1_30mv_na", "i1_150mv_na", "gm1_ns", "boost_na", "prebias_error_mv", "iq_ua"],
     "startup": ["t_bias_us"],
 }
+
+
+def markers(name):
+    """The two lines that enclose the tables of configuration `name` in the README."""
+    return (f"<!-- results of {name}: written by tools/results.py from a signoff run; do not edit by hand -->",
+            f"<!-- end of results of {name} -->")
 
 
 def run_figures(folder):
@@ -82,8 +86,20 @@ def rows_table(run, limits):
     return lines
 
 
-def bench_table(run):
+def bench_netlists(run, limits):
+    """Netlists that the rows of each bench were judged on (schematic, extracted), from values.csv."""
+    bench_of = {spec["name"]: spec["figure"].split(".")[0] for spec in limits["spec"]}
+    netlists = defaultdict(set)
+    with open(run / "spec" / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] in bench_of:
+                netlists[bench_of[record["row"]]].add(record["netlist"])
+    return netlists
+
+
+def bench_table(run, netlists=None):
     """Figures of the runs whose post script finished (it prints cpu_s); a stopped run's are partial."""
+    netlists = netlists or {}
     figures = defaultdict(lambda: defaultdict(list))
     cpu = 0.0
     for folder in sorted((run / "spec").glob("*/*")):
@@ -97,10 +113,11 @@ def bench_table(run):
         for name in SHOWN.get(bench, []) + ["cpu_s"]:
             if name in found:
                 figures[(bench, name)][corner].append(found[name])
-    lines = ["| bench | figure | tt | slow_cold | fast_hot |", "| --- | --- | --- | --- | --- |"]
+    lines = ["| bench | figure | tt | slow_cold | fast_hot | netlist |", "| --- | --- | --- | --- | --- | --- |"]
     for (bench, name), by_corner in sorted(figures.items(), key=lambda item: (item[0][0], item[0][1] == "cpu_s")):
         cells = [" / ".join(number(v) for v in by_corner[corner]) for corner in CORNERS]
-        lines.append(f"| {bench} | {name} | " + " | ".join(cells) + " |")
+        source = " and ".join(sorted(netlists.get(bench, ()))) or "no row"
+        lines.append(f"| {bench} | {name} | " + " | ".join(cells) + f" | {source} |")
     return lines, cpu
 
 
@@ -110,17 +127,20 @@ def main(argv=None):
         print(__doc__, file=sys.stderr)
         return 2
     run, readme = Path(argv[0]), Path(argv[1])
-    limits = tomllib.loads(Path(argv[2] if len(argv) == 3 else "signoff/dolmen_rail.limits.toml").read_text())
+    begin, end = markers(run.name)
     try:
+        limits = tomllib.loads(Path(argv[2] if len(argv) == 3 else f"signoff/{run.name}.limits.toml").read_text())
         text = readme.read_text()
-        head, rest = text.split(BEGIN, 1)
-        _, tail = rest.split(END, 1)
+        if begin not in text or end not in text:
+            raise ValueError(f"{readme} has no markers for {run.name}")
+        head, rest = text.split(begin, 1)
+        _, tail = rest.split(end, 1)
         rows = rows_table(run, limits)
-        benches, cpu = bench_table(run)
-    except (OSError, ValueError, KeyError) as error:
+        benches, cpu = bench_table(run, bench_netlists(run, limits))
+    except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
-    body = [BEGIN, "", *rows, "", *benches, "", f"Sum of cpu_s over every run: {cpu:.0f} s.", "", END]
+    body = [begin, "", *rows, "", *benches, "", f"Sum of cpu_s over every run: {cpu:.0f} s.", "", end]
     readme.write_text(head + "\n".join(body) + tail)
     return 0
 

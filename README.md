@@ -59,7 +59,7 @@ at fast_hot (41 mV at tt); the wake there still settles in 27 and 51 us. `doc/lo
 is the loop bench at tt from `make sim` on 2026-12-23, and doc/runs/README.md lists the make
 targets' records.
 
-<!-- results: written by tools/results.py from a signoff run; do not edit by hand -->
+<!-- results of dolmen_rail: written by tools/results.py from a signoff run; do not edit by hand -->
 
 | row | figure | limit | tt | slow_cold | fast_hot | status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -126,7 +126,7 @@ targets' records.
 
 Sum of cpu_s over every run: 17927 s.
 
-<!-- end of results -->
+<!-- end of results of dolmen_rail -->
 
 ## Use
 
