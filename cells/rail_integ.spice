@@ -23,9 +23,9 @@ XM2 dh half sh vbat sg13_hv_pmos w=8u l=8u ng=1 as=2.32p ad=2.32p ps=16.58u pd=1
 
 * mirror
 * 0.1 V of degeneration puts the mirror's share of the offset under that of the pair.
-XM4 dh dh s4 vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM4 dh dh s4 vss sg13_hv_nmos w=2u l=16u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; 32 um2, its threshold is worth 0.76 of its step at the input
 XR4 s4 vss vss rhigh w=0.5u l=154u b=9   ; 5 Meg
-XM6 n1 dh s6 vss sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM6 n1 dh s6 vss sg13_hv_nmos w=2u l=16u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XR6 s6 vss vss rhigh w=0.5u l=154u b=9
 
 * boost
