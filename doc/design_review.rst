@@ -432,3 +432,13 @@ whole-loop wakes from enable at the three corners at 0 and 100 uA, or in the blo
      - misses the architecture's 10 % and 70 us budgets; wake_time and the 1.1 V goal are met
      - Open: the boost runs until the start gate releases (L7). Listed in ``signoff/pending``.
      - wake bench
+   * - L13
+     - The integrator's offset under mismatch was 2.7 times its target.
+     - ``signoff sim benches/mismatch.toml integ --corner tt`` on commit 89736fb, 20 fixed seeds:
+       offset sigma 2.67 mV, from -7.98 to 2.86 mV, against under 1 mV. Five loop samples at code 25
+       locked from -6.1 % to 1.9 % off 1 MHz.
+     - degrades trim_error_mismatch margin and the code range left for the corners
+     - The first-stage mirror XM4 and XM6 at 2 um by 16 um; the 1 um by 4 um devices were worth
+       3.7 mV sigma at the input (doc/notes/integ-offset-mismatch.md). The same seeds then gave
+       0.96 mV sigma.
+     - ``make mismatch``
