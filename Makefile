@@ -2,7 +2,7 @@ CONFIGS := signoff/dolmen_rail.toml signoff/rail_fcomp.toml
 TARGETS := benches/targets.toml
 PYTHON ?= python3
 
-.PHONY: all check test signoff sim tables pass-dc phase ring fcomp brownout toggle supply-order relock load-step crossings tools-present clean
+.PHONY: all check test signoff sim tables pass-dc phase ring fcomp brownout toggle supply-order relock load-step crossings mismatch tools-present clean
 
 all: check
 
@@ -50,6 +50,10 @@ supply-order: tools-present
 crossings: tools-present
 	for corner in ff_cold_1v5 ss_hot_1v5; do for bench in integ startup; do \
 	signoff sim $(TARGETS) $$bench --corner $$corner; done; done | tee doc/runs/crossings.txt
+
+# fixed seeds at tt: 20 samples of the comparator and integrator benches, 5 of the whole loop
+mismatch: tools-present
+	signoff sim benches/mismatch.toml fcomp integ loop --corner tt -j 4 | tee doc/runs/mismatch.txt
 
 clean:
 	rm -rf build
