@@ -1,8 +1,9 @@
 CONFIGS := signoff/dolmen_rail.toml signoff/rail_fcomp.toml
 TARGETS := benches/targets.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all check test signoff sim tables pass-dc phase ring fcomp brownout toggle supply-order relock load-step crossings tools-present clean
+.PHONY: all check test layout signoff sim tables pass-dc phase ring fcomp brownout toggle supply-order relock load-step crossings tools-present clean
 
 all: check
 
@@ -15,8 +16,14 @@ tools-present:
 test: tools-present
 	$(PYTHON) -m pytest -q tests
 
+# kit devices from the kit's pcells, then the drawn core from them
+layout: tools-present
+	rm -rf build/layout
+	$(KLAYOUT_PYTHON) layout/devices.py build/layout/devices
+	$(PYTHON) layout/rail_fcomp.py build/layout/devices build/layout/rail_fcomp.gds
+
 # every configuration runs even when an earlier one fails; the target fails if any did
-signoff: tools-present
+signoff: tools-present layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
