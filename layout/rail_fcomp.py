@@ -45,11 +45,17 @@ def m1_to_m3(x, y, net):
 
 
 # channel buses, top to bottom, all reached from above
-ports = ["vss", "vdd", "inner", "x", "half"]
-halves = [f"bus{h}" for h in "ab"] + [f"s{bit}{h}" for h in "ab" for bit in range(5, -1, -1)]
-gates = ["phi1", "phi2", "tie"] + [f"sel{bit}" for bit in range(6)] + [f"selb{bit}" for bit in range(6)]
-channel_top = 0.0
-bus_y = {net: channel_top - 0.5 * k for k, net in enumerate(ports + halves + gates)}
+# inner, x and half are kept apart by the supplies, the halves' buses stand 1 um apart, and the
+# static select lines sit between the two halves
+ports = ["inner", "vss", "x", "vdd", "half"]
+halves = [f"{net}{h}" for h in "ab" for net in ["bus", "s5", "s4", "s3", "s2", "s1", "s0"]]
+selects = [f"sel{bit}" for bit in range(6)] + [f"selb{bit}" for bit in range(6)]
+gates = selects + ["tie", "phi1", "phi2"]
+bus_y = {}
+y = 0.0
+for net in ports + halves[:7] + selects + halves[7:] + ["tie", "phi1", "phi2"]:
+    y -= 0.5 if net in gates[1:] else 1.0
+    bus_y[net] = y
 taps = {}
 
 # switch row above the channel, resistors above it, array to the right
@@ -133,7 +139,7 @@ items = []
 for k, item in enumerate(switches):
     items += [item, None] if k % 3 == 2 else [item]
 lanes = []
-x = resistor_x
+x = resistor_x + 22.0
 for item in items + [None]:
     width = 1.6 if item else 1.2
     while any(x - 0.5 < end < x + width + 0.3 for end, _ in resistor_ends):
@@ -172,85 +178,88 @@ PX, PY = 4.0, 5.1
 n = 12
 array_x = max(resistor_right, lanes[-1][0] + 1.6) + 4.0
 array_y = resistor_y - 3.0
-centre = (n - 1) / 2
 
 
 def cell_at(r, c):
     return array_x + (c + 1) * PX, array_y + (r + 1) * PY
 
 
-# point pairs of one colour of the checkerboard, nearest the centre first
-cells = [(r, c) for r in range(n) for c in range(n) if (r + c) % 2 == 0]
-pairs = sorted({tuple(sorted([(r, c), (n - 1 - r, n - 1 - c)])) for r, c in cells},
-               key=lambda p: ((p[0][0] - centre) ** 2 + (p[0][1] - centre) ** 2, p))
-half_a = {}
-(one, zero), (trim, spare) = pairs[0], pairs[1]
-half_a.update({one: "s1", zero: "s0", trim: "trim", spare: "dummy"})
-for pair in pairs[-3:]:
-    half_a.update(dict.fromkeys(pair, "dummy"))
-
-# each bit dealt over the rings so that no bit gathers at one radius
-share = {"bus": 16, "s5": 8, "s4": 4, "s3": 2, "s2": 1}
-dealt = dict.fromkeys(share, 0)
-inner_pairs = pairs[2:-3]
-for k, pair in enumerate(inner_pairs, 1):
-    net = max(share, key=lambda key: share[key] * k / len(inner_pairs) - dealt[key])
-    dealt[net] += 1
-    half_a.update(dict.fromkeys(pair, net))
-
-# half B is half A mirrored, which puts it on the other colour
+# the active 12 x 12 units, top row first: A and B are the fixed units of each half, t the trim unit,
+# 5a to 0a and 5b to 0b the bits, - a dummy. Half A holds the even squares of the checkerboard, half B
+# is its mirror image, and every net but the centre's four single units and the trim units is made of
+# pairs placed point-symmetric about the centre. A column holds at most four nets, so that its drops
+# can stand well apart.
+plan = """
+B  5a B  5a 4b A  B  4a 5b A  5b A
+A  2b A  -  3a B  A  3b -  B  2a B
+B  5a B  5a 4b A  B  4a 5b A  5b A
+A  -  A  5b 3a B  A  3b 5a B  -  B
+B  5a B  5a 4b -  -  4a 5b A  5b A
+A  -  A  5b 4a 0b 0a 4b 5a B  -  B
+B  -  B  5a 4b 1a 1b 4a 5b A  -  A
+A  5b A  5b 4a tb ta 4b 5a B  5a B
+B  -  B  5a 3b A  B  3a 5b A  -  A
+A  5b A  5b 4a B  A  4b 5a B  5a B
+B  2a B  -  3b A  B  3a -  A  2b A
+A  5b A  5b 4a B  A  4b 5a B  5a B
+"""
 units = {}
-for (r, c), role in half_a.items():
-    units[r, c] = role, "a"
-    units[r, n - 1 - c] = role, "b"
+rows = [line.split() for line in plan.strip().splitlines()]
+for r, line in enumerate(reversed(rows)):
+    for c, token in enumerate(line):
+        units[r, c] = token
 for r in range(-1, n + 1):
     for c in range(-1, n + 1):
-        units.setdefault((r, c), ("dummy", ""))
+        units.setdefault((r, c), "-")
 
 
-def net_of(role, h):
-    return "vss" if role == "dummy" else f"bus{h}" if role in ("bus", "trim") else f"{role}{h}"
+def net_of(token):
+    if token == "-":
+        return "vss"
+    if token in ("A", "B", "ta", "tb"):
+        return "bus" + token[-1].lower()
+    return "s" + token
 
 
-# the last unit of each bit is the small one
+# the trim unit is 1.91 um, bit 0 a half unit, and the last unit of each other bit 1.77 um
 size = {}
-for (r, c), (role, h) in sorted(units.items()):
-    size[r, c] = {"trim": "cmim_1910", "s0": "cmim_1180"}.get(role, "cmim_1850")
 last = {}
-for (r, c), (role, h) in sorted(units.items()):
-    if role[0] == "s":
-        last[role, h] = (r, c)
-for role, h in last:
-    if role != "s0":
-        size[last[role, h]] = "cmim_1770"
+for (r, c), token in sorted(units.items()):
+    size[r, c] = "cmim_1910" if token[0] == "t" else "cmim_1180" if token[0] == "0" else "cmim_1850"
+    if token[0] in "12345":
+        last[token] = (r, c)
+for cell in last.values():
+    size[cell] = "cmim_1770"
 
 holes, sheet_vias = [], []
 columns = {}
-for (r, c), (role, h) in units.items():
+for (r, c), token in units.items():
     xc, yc = cell_at(r, c)
     unit = size[r, c]
     half_side = {"cmim_1850": 0.925, "cmim_1910": 0.955, "cmim_1770": 0.885, "cmim_1180": 0.59}[unit]
     device(unit, xc - half_side, yc - half_side)
     box("tm1", xc - 0.82, yc - 0.66, xc + 0.82, yc + 2.735)
     square("topvia1", xc, yc + 2.105, 0.21)
-    if role != "dummy":
+    if token != "-":
         holes.append(gdstk.rectangle((xc - 0.55, yc + 1.555), (xc + 0.55, yc + 2.655)))
         square("m5", xc, yc + 2.105, 0.31)
         square("via4", xc, yc + 2.105, 0.095)
-        columns.setdefault(c, {}).setdefault(net_of(role, h), []).append(r)
+        columns.setdefault(c, {}).setdefault(net_of(token), []).append(r)
 
-# metal3 slots under each column, one for each net that the column holds
-order = halves
+# drops under each column: half A's nets at the left, a vss shield, half B's at the right
 for c, nets in columns.items():
     xc = cell_at(0, c)[0]
-    for j, net in enumerate(sorted(nets, key=order.index)):
-        xt = xc - 1.7 + 0.42 * j
-        for r in nets[net]:
+    order = sorted(nets, key=halves.index)
+    order.insert(sum(net.endswith("a") for net in order), "vss")
+    step = min(1.3, 3.0 / (len(order) - 1))
+    top_row = max(max(found) for found in nets.values())
+    for j, net in enumerate(order):
+        xt = xc + (j - (len(order) - 1) / 2) * step
+        for r in nets.get(net, []):
             y = cell_at(r, c)[1] + 2.105
-            low = min(xc, xt) - 0.15
-            box("m4", low, y - 0.1, max(max(xc, xt) + 0.15, low + 0.75), y + 0.1)
+            box("m4", min(xc, xt) - 0.15, y - 0.1, max(xc, xt) + 0.15, y + 0.1)
             square("via3", xt, y, 0.095)
-        m3_drop(xt, cell_at(max(nets[net]), c)[1] + 2.105, net)
+        m3_drop(xt, cell_at(max(nets.get(net, [top_row])), c)[1] + 2.105, net)
 
 # filter and half caps above the array, reached by drops right of it
 left = array_x + PX
@@ -265,7 +274,7 @@ for k, (name, side, net) in enumerate([("cmim_11000", 11.0, "inner"), ("cmim_100
     square("topvia1", xc, yt + 1.15, 0.21)
     square("m5", xc, yt + 1.15, 0.31)
     square("via4", xc, yt + 1.15, 0.095)
-    xd = drop_x + 0.42 * k
+    xd = drop_x + 1.5 * k
     box("m4", xc - 0.15, yt + 1.05, xd + 0.15, yt + 1.25)
     square("via3", xd, yt + 1.15, 0.095)
     m3_drop(xd, yt + 1.15, net)
