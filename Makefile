@@ -3,7 +3,7 @@ TARGETS := benches/targets.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all check test layout signoff sim tables pass-dc phase ring fcomp brownout toggle supply-order relock load-step crossings tools-present clean
+.PHONY: all check test layout layout-plot signoff sim tables pass-dc phase ring fcomp brownout toggle supply-order relock load-step crossings tools-present clean
 
 all: check
 
@@ -21,6 +21,9 @@ layout: tools-present
 	rm -rf build/layout
 	$(KLAYOUT_PYTHON) layout/devices.py build/layout/devices
 	$(PYTHON) layout/rail_fcomp.py build/layout/devices build/layout/rail_fcomp.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/rail_fcomp.gds doc/rail_fcomp_layout.png "commit $$(git rev-parse --short HEAD)"
 
 # every configuration runs even when an earlier one fails; the target fails if any did
 signoff: tools-present layout
