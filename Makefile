@@ -1,7 +1,7 @@
 CONFIGS := signoff/dolmen_rail.toml signoff/rail_fcomp.toml
 TARGETS := benches/targets.toml
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 .PHONY: all check test layout layout-plot signoff sim tables pass-dc phase ring fcomp brownout toggle supply-order relock load-step crossings tools-present clean
 
