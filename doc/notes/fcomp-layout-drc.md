@@ -12,4 +12,4 @@ The lower arm is now drawn in strips of the upper arm's length, 16 of 92.6 um an
 the same total of 1525.2 um. The two short strips stand 1.35 um beyond the block, and the arm's jumpers
 moved to metal4 so that they pass the upper arm's terminal drops on metal3. The stubs now start 0.15 um
 behind the via, and the caps moved 0.5 um up. The run after these changes reported no DRC errors, and
-LVS matched 180 devices and 19 ports.
+LVS matched 180 devices and 19 ports, at commit 36c487b.
