@@ -5,7 +5,7 @@ kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 
 import pya
-import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+import sg13g2_pycell_lib  # registers the SG13_dev library
 
 # name: (pcell, parameters)
 variants = {

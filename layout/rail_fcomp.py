@@ -231,7 +231,7 @@ for (r, c), token in sorted(units.items()):
 for cell in last.values():
     size[cell] = "cmim_1770"
 
-holes, sheet_vias = [], []
+holes = []
 columns = {}
 for (r, c), token in units.items():
     xc, yc = cell_at(r, c)
