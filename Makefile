@@ -47,9 +47,18 @@ brownout toggle relock load-step: tools-present
 supply-order: tools-present
 	signoff sim $(TARGETS) supply_order --corner fast_hot | tee doc/runs/supply-order.fast_hot.txt
 
+# two corners at a time, each in its own folder, since a run empties its folder first
+CROSSINGS := ff_cold_1v5 ss_hot_1v5 ss_cold_3v3 ff_hot_1v5 ss_rcbcs ff_rcwcs
+BLOCK_BENCHES := startup ring phase fcomp integ pass_dc
+
 crossings: tools-present
-	for corner in ff_cold_1v5 ss_hot_1v5; do for bench in integ startup; do \
-	signoff sim $(TARGETS) $$bench --corner $$corner; done; done | tee doc/runs/crossings.txt
+	@mkdir -p build/crossings
+	$(MAKE) -j 2 $(CROSSINGS:%=build/crossings/%.txt)
+	cat $(CROSSINGS:%=build/crossings/%.txt) | tee doc/runs/crossings.txt
+
+build/crossings/%.txt: tools-present
+	signoff sim $(TARGETS) $(BLOCK_BENCHES) --corner $* -j 1 --out build/signoff/crossings.$* > $@ 2>&1; \
+	echo "signoff sim exit status $$? at $*" >> $@
 
 clean:
 	rm -rf build

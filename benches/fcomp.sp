@@ -1,6 +1,8 @@
 * rail_fcomp alone at the corner's lock voltage: balance frequency, ripple, pole and lag at x, tie
 
 * lock voltage of the corner
+* A crossing corner's vlock replaces this guess from the battery, since signoff sets the corner's
+* parameters again after the deck.
 .param vlock = {vdd > 3 ? 0.27 : (vdd < 1.6 ? 0.48 : 0.39)}
 
 * supplies

@@ -17,9 +17,11 @@ Vmn ibn_pin ibn_f 0
 * follower at V_DD/2 of the corner's lock
 * half is the gm cell's source through the divider's 1 Meg; esh moves half with x for the
 * common-mode sweeps, so the gm cell keeps its operating point. The vdd port sits at 0.4 V
-* through 1k, above the detector, so C_b loads n1 to ac ground.
-.param xref = {vdd > 3 ? 0.135 : (vdd < 1.6 ? 0.245 : 0.195)}
-.param vlock = {2*xref}
+* through 1k, above the detector, so C_b loads n1 to ac ground. A crossing corner names its own
+* vlock, which replaces the battery's guess here, since signoff sets the corner's parameters again
+* after the deck.
+.param vlock = {vdd > 3 ? 0.27 : (vdd < 1.6 ? 0.49 : 0.39)}
+.param xref = {vlock/2}
 Vxd xd 0 dc {xref} ac 0
 Rx xd x 1meg
 XCX x 0 cap_cmim w=28.3u l=28.3u   ; 1.2 pF of C_X

@@ -146,7 +146,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure st
 | `make fcomp` | balance frequency at codes 0, 25, 31, 32 and 63, ripple and pole at x, and tie, at the three corners |
 | `make brownout`, `make toggle`, `make relock`, `make load-step` | whole-loop cases at tt beyond the specification's rows, each printing its peak V_DD |
 | `make supply-order` | fast_hot with vpin lost at lock, then with the battery before vpin |
-| `make crossings` | the integ and startup benches at ff, 0 C, 1.5 V and at ss, 70 C, 1.5 V |
+| `make crossings` | every block bench at the six crossings of the specification's ranges in `benches/targets.toml`, two corners at a time, kept in `doc/runs/` |
 | `python3 tools/results.py build/signoff/dolmen_rail README.md` | rewrites the results tables above from a signoff run |
 
 CI runs `.ci/run`, which installs what the project uses and then runs `make check`.
