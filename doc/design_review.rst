@@ -200,9 +200,11 @@ run that covers it. A bench that is not built yet is marked as later work and st
      - At the clamp the ring runs at tens of MHz; a stalled clk_ro leaves x above half, so the
        integrator holds V_DD at the clamp.
      - latches the loop off its lock
-     - The shifter follows the ring up to V_DD = 1.1 V (175 to 273 MHz) at every corner, and rail_phase
-       keeps its gap at a 30 MHz clock. The deck that starts at the clamp and must return to lock is
-       not built yet.
+     - The shifter follows the ring up to V_DD = 0.95 V (113 to 203 MHz) at every corner, and up to
+       1.1 V at tt and fast_hot (219 and 274 MHz), and rail_phase keeps its gap at a 30 MHz clock. At
+       ss and 0 C the shifter's output swings only 4 % at 1.1 V (``make ring`` at slow_cold, ``make
+       crossings`` at ss_cold_3v3 and ss_rcbcs), above the vdd clamp; this stands open in
+       ``signoff/pending``. ``make relock`` returns from the clamp to lock at tt.
      - ``make ring`` (ring bench at 0.25 to 1.1 V); phase bench; relock deck listed in signoff/pending
    * - S3
      - Ordinary power-up orders can leave the regulator untrimmed.
