@@ -14,6 +14,7 @@ three name the commit that recorded them.
 | toggle.tt.txt | `make toggle` | 13ffd2a | en low for 20 us at lock, then relock to 0.393 V, peak 0.396 V |
 | relock.tt.txt | `make relock` | 13ffd2a | from V_DD at the clamp back to 0.393 V |
 | load-step.tt.txt | `make load-step` | 13ffd2a | fails: V_DD falls to 0 V and the wake restarts (design review S1) |
-| crossings.txt | `make crossings` | 5c13660 with the crossing corners, vlock and the integ bench of this tree | every block bench at six crossings; the ring bench stops at a clk_ro edge at ff_cold_1v5 and ss_hot_1v5 and integ times out at ss_cold_3v3, the rest run |
+| crossings.txt | `make crossings` | 5c13660 with the crossing corners, vlock and the integ bench of this tree, and rail_integ before its mirror of cc75b0f | every block bench at six crossings; the ring bench stops at a clk_ro edge at ff_cold_1v5 and ss_hot_1v5 and integ times out at ss_cold_3v3, the rest run |
+| crossings-integ.txt | `signoff sim benches/targets.toml integ --corner C -j 1` at each crossing but ss_cold_3v3 | d30062f | the integ bench on the rail_integ of this tree: offset -0.07 to 0.04 mV, integrator_pm 87.0 to 89.2 deg |
 | ring.txt | `make ring` | 13ffd2a | f_RO from 0.25 to 1.1 V at the three corners |
 | supply-order.fast_hot.txt | `make supply-order` | 13ffd2a with the supply-order bench of this tree | peak V_DD 0.286 V with vpin lost at lock, 0.451 V with the battery first |
