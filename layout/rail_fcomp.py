@@ -185,23 +185,23 @@ def cell_at(r, c):
 
 
 # the active 12 x 12 units, top row first: A and B are the fixed units of each half, t the trim unit,
-# 5a to 0a and 5b to 0b the bits, - a dummy. Half A holds the even squares of the checkerboard, half B
-# is its mirror image, and every net but the centre's four single units and the trim units is made of
-# pairs placed point-symmetric about the centre. A column holds at most four nets, so that its drops
-# can stand well apart.
+# 5a to 0a and 5b to 0b the bits, - a dummy. A column belongs to one half, half B is the mirror image
+# of half A, and each column holds a few runs of one net joined on TopMetal1. The fixed units and bits
+# 5 and 4 are balanced about the centre, and the small bits sit at the foot of the middle columns, so
+# that their drops are short.
 plan = """
-B  5a B  5a 4b A  B  4a 5b A  5b A
-A  2b A  -  3a B  A  3b -  B  2a B
-B  5a B  5a 4b A  B  4a 5b A  5b A
-A  -  A  5b 3a B  A  3b 5a B  -  B
-B  5a B  5a 4b -  -  4a 5b A  5b A
-A  -  A  5b 4a 0b 0a 4b 5a B  -  B
-B  -  B  5a 4b 1a 1b 4a 5b A  -  A
-A  5b A  5b 4a tb ta 4b 5a B  5a B
-B  -  B  5a 3b A  B  3a 5b A  -  A
-A  5b A  5b 4a B  A  4b 5a B  5a B
-B  2a B  -  3b A  B  3a -  A  2b A
-A  5b A  5b 4a B  A  4b 5a B  5a B
+A  5b -  -  4a B  A  4b -  -  5a B
+A  5b -  tb 4a B  A  4b ta -  5a B
+A  5b A  B  4a B  A  4b A  B  5a B
+A  5b A  B  4a B  A  4b A  B  5a B
+A  5b A  B  A  3b 3a B  A  B  5a B
+A  5b 5a 5b A  3b 3a B  5a 5b 5a B
+5a B  5a 5b A  3b 3a B  5a 5b A  5b
+5a B  A  B  A  3b 3a B  A  B  A  5b
+5a B  A  B  2a 4b 4a 2b A  B  A  5b
+5a B  A  B  2a 4b 4a 2b A  B  A  5b
+5a B  -  -  1a 4b 4a 1b -  -  A  5b
+5a B  -  -  0a 4b 4a 0b -  -  A  5b
 """
 units = {}
 rows = [line.split() for line in plan.strip().splitlines()]
@@ -239,6 +239,12 @@ for (r, c), token in units.items():
     half_side = {"cmim_1850": 0.925, "cmim_1910": 0.955, "cmim_1770": 0.885, "cmim_1180": 0.59}[unit]
     device(unit, xc - half_side, yc - half_side)
     box("tm1", xc - 0.82, yc - 0.66, xc + 0.82, yc + 2.735)
+    if token != "-" and units[r + 1, c] == token:
+        box("tm1", xc - 0.82, yc + 2.735, xc + 0.82, yc + PY - 0.66)
+    if token != "-" and units[r - 1, c] == token:
+        continue
+
+    # one via island for each run, under its lowest unit
     square("topvia1", xc, yc + 2.105, 0.21)
     if token != "-":
         holes.append(gdstk.rectangle((xc - 0.55, yc + 1.555), (xc + 0.55, yc + 2.655)))
@@ -257,7 +263,7 @@ for c, nets in columns.items():
         xt = xc + (j - (len(order) - 1) / 2) * step
         for r in nets.get(net, []):
             y = cell_at(r, c)[1] + 2.105
-            box("m4", min(xc, xt) - 0.15, y - 0.1, max(xc, xt) + 0.15, y + 0.1)
+            box("m4", min(xc - 0.15, xt - 0.36), y - 0.1, max(xc + 0.15, xt + 0.36), y + 0.1)
             square("via3", xt, y, 0.095)
         m3_drop(xt, cell_at(max(nets.get(net, [top_row])), c)[1] + 2.105, net)
 
