@@ -21,3 +21,29 @@ its columns to the channel, a metal2 bus along the channel to its switch lane, a
 about 20 fF a bit. Each unit adds another 2 to 3.6 fF for its TopMetal1 strip and via island. The
 small bits thus weigh several times their share and bit 5 less than bits 4 to 0 together, and the
 fixed halves carry almost twice their units, which moves the balance down by half.
+
+## First change
+
+The plan now gives each column to one half, with half B the mirror image of half A, and joins the
+vertically adjacent units of one net on TopMetal1. Each run of a net has one via island, under its
+lowest unit, in place of one island and metal4 jog a unit. The small bits sit at the foot of the two
+middle columns of each half. DRC is clean and LVS matches (`signoff run signoff/rail_fcomp.toml
+--only drc,lvs,pex -j 1`, commit c6f8507), and the extraction of that commit gives the wiring
+below.
+
+| net | wiring, half A | wiring, half B |
+| --- | --- | --- |
+| bus | 113.7 fF | 141.5 fF |
+| s5 | 56.9 fF | 66.2 fF |
+| s4 | 40.7 fF | 47.8 fF |
+| s3 | 25.8 fF | 30.1 fF |
+| s2 | 22.8 fF | 30.7 fF |
+| s1 | 20.7 fF | 26.7 fF |
+| s0 | 18.2 fF | 22.4 fF |
+
+The part that scales with the units fell by about a third, but each bit still pays 18 to 27 fF for
+its drop, its channel bus to the switch row left of the array and its lane, and bit 0 can absorb no
+more than 0.15 fF by a smaller unit, since 1.14 um is the least MIM width. The select and hold
+switches must move under the array, beside the foot of each bit's columns, before the units can be
+sized again from the extraction. That step and the re-sizing of the buses, CI, CX and CH are still
+open.
