@@ -45,5 +45,7 @@ The part that scales with the units fell by about a third, but each bit still pa
 its drop, its channel bus to the switch row left of the array and its lane, and bit 0 can absorb no
 more than 0.15 fF by a smaller unit, since 1.14 um is the least MIM width. The select and hold
 switches must move under the array, beside the foot of each bit's columns, before the units can be
-sized again from the extraction. That step and the re-sizing of the buses, CI, CX and CH are still
+sized again from the extraction. On this netlist the trim-step bench at tt (`signoff sim signoff/rail_fcomp.toml fcomp --corner tt
+-j 1`, commit 21429a8) balances code 25 at 0.582 MHz, with steps from -6.3 % to +6.4 %, so the
+trim is still not monotonic. That step and the re-sizing of the buses, CI, CX and CH are still
 open.
