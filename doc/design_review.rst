@@ -444,3 +444,23 @@ whole-loop wakes from enable at the three corners at 0 and 100 uA, or in the blo
        3.7 mV sigma at the input (doc/notes/integ-offset-mismatch.md). The same seeds then gave
        0.96 mV sigma.
      - ``make mismatch``
+   * - L14
+     - The first drawn C_S array coupled its two halves through its column lines.
+     - ``signoff run signoff/rail_fcomp.toml --only drc,lvs,pex`` on commit 36c487b: 2292 fF of
+       wiring, 164 fF of it between busa and busb, from six to eight nets a column at the least
+       metal3 pitch.
+     - voids trim_step and the loop on the drawn cell
+     - At most four nets a column with a vss line between the halves' lines, buses at 1 um pitch
+       (doc/notes/fcomp-layout-wiring.md); busa to busb fell to 10.9 fF and the wiring to 1786 fF.
+     - pex of ``signoff run signoff/rail_fcomp.toml``
+   * - L15
+     - On the extracted cell every bit pays its line, bus and switch lane once, whatever its weight.
+     - ``signoff sim signoff/rail_fcomp.toml fcomp --corner tt`` on the extracted cell: code 25 at
+       0.512 MHz and steps from -8.2 % to +5.1 % on the first plan; 0.582 MHz and -6.3 % to +6.4 %
+       after the TopMetal1 runs of commit c6f8507. Bit 0 has 18 to 23 fF of wiring against its
+       2.7 fF of MIM.
+     - blocks trim_step; keeps the loop benches on the schematic
+     - Open: the select and hold switches under the array at the foot of each bit's columns, then
+       every net's MIM sized down by its extracted wiring, as the last units already are by their
+       switches (doc/notes/fcomp-layout-extracted-steps.md). Listed in ``signoff/pending``.
+     - trim_step on the extracted cell

@@ -128,6 +128,11 @@ Sum of cpu_s over every run: 17927 s.
 
 <!-- end of results of dolmen_rail -->
 
+The comparator's own configuration, signoff/rail_fcomp.toml, judges the drawn rail_fcomp alone.
+
+<!-- results of rail_fcomp: written by tools/results.py from a signoff run; do not edit by hand -->
+<!-- end of results of rail_fcomp -->
+
 ## Use
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with the
