@@ -464,3 +464,23 @@ whole-loop wakes from enable at the three corners at 0 and 100 uA, or in the blo
        every net's MIM sized down by its extracted wiring, as the last units already are by their
        switches (doc/notes/fcomp-layout-extracted-steps.md). Listed in ``signoff/pending``.
      - trim_step on the extracted cell
+
+Layout of rail_fcomp
+--------------------
+
+The C_S array is a grid of 12 by 12 active units inside a full ring of dummy units, with both
+plates of every dummy on vss and all bottom plates on one vss Metal5 sheet. Columns alternate
+between the two halves, and half B is the mirror image of half A about the vertical axis, so the
+antiphase halves are interleaved column by column and share one centroid. The fixed units and bits
+5 and 4 of each half are placed symmetrically about the array's centre. Bits 0 to 2 sit at the foot
+of the middle columns, nearest the channel, because their wiring matters far more than their
+gradient: 20 fixed-seed samples of the schematic gave a 0.09 % sigma of the balance at code 25
+(``make mismatch``). Vertically adjacent units of one net are joined on TopMetal1 and leave the
+array through one via island a run.
+
+The two arms of the vdd/2 divider are interdigitated in strips of one length (92.6 um), in a
+pattern symmetric about its middle, so the ratio rides on identical strips; only the lower arm's two
+short pieces stand apart at its end. R_REF's rppd is a plain serpentine beside the divider, with
+its rhigh part in two strips, and the filter resistor sits apart. CI, CX and CH, the switches and
+the line order inside each column are not matched. Every resistor is drawn as straight strips
+joined by metal jumpers, which LVS merges into the schematic's series segments.
