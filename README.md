@@ -38,6 +38,24 @@ the pass current to a heavy load before the ring can report, and the loop closes
 load of 1 uA keeps the pass mirror's pole fast with no load, and a collapse of V_DD with en high
 starts the pre-bias again.
 
+## Layout
+
+The core of rail_fcomp is drawn by `layout/rail_fcomp.py`, a gdstk script that places the kit's own
+devices (written one PCell at a time by `layout/devices.py`) and draws their wiring. The C_S units
+stand in a 12 by 12 common-centroid grid inside a ring of dummies, with the two halves in alternate
+columns, the resistors of R_REF and the vdd/2 divider as strips to the left, and the switches in a
+row beneath them. The cell measures 19,470 um2 and passes the kit's KLayout DRC and LVS in
+`signoff run signoff/rail_fcomp.toml`; doc/design_review.rst records its matching choices and
+`doc/rail_fcomp_layout.png` shows it.
+
+![rail_fcomp layout](doc/rail_fcomp_layout.png)
+
+The drawn array is not yet fit for the loop. Each bit pays 18 to 27 fF of wiring for its column
+drop, its channel bus and its switch lane, whatever its weight, so on the extracted cell code 25
+balances at 0.582 MHz at tt and the trim steps from -6.3 % to +6.4 %
+(doc/notes/fcomp-layout-extracted-steps.md). The loop benches therefore still simulate the
+schematic of rail_fcomp, with its wire estimates, and trim_step stands in `signoff/pending`.
+
 ## Results
 
 The tables below are written by `tools/results.py` from the clean-clone CI run of 2026-12-23 on
@@ -151,7 +169,10 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure st
 | `make fcomp` | balance frequency at codes 0, 25, 31, 32 and 63, ripple and pole at x, and tie, at the three corners |
 | `make brownout`, `make toggle`, `make relock`, `make load-step` | whole-loop cases at tt beyond the specification's rows, each printing its peak V_DD |
 | `make supply-order` | fast_hot with vpin lost at lock, then with the battery before vpin |
+| `make layout` | builds `build/layout/rail_fcomp.gds` from the kit's PCells and `layout/rail_fcomp.py`; `make check` runs it first |
+| `make layout-plot` | redraws `doc/rail_fcomp_layout.png` from that GDS |
+| `make mismatch` | 20 fixed-seed samples of the comparator and integrator benches and 5 of the whole loop at tt, kept in `doc/runs/` |
 | `make crossings` | every block bench at the six crossings of the specification's ranges in `benches/targets.toml`, two corners at a time, kept in `doc/runs/` |
-| `python3 tools/results.py build/signoff/dolmen_rail README.md` | rewrites the results tables above from a signoff run |
+| `python3 tools/results.py build/signoff/dolmen_rail README.md` | rewrites the results tables above from a signoff run; with `build/signoff/rail_fcomp`, the comparator's |
 
 CI runs `.ci/run`, which installs what the project uses and then runs `make check`.
