@@ -18,10 +18,12 @@ def make_run(tmp_path):
     (run / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\n"
         "lock,tt,1.5,%,schematic\n"
+        "lock,slow_cold,2.5,%,layout\n"
         "wake_time,tt iload=0.0,40.0,us,schematic\n"
         "wake_time,slow_cold iload=0.0001,120.0,us,schematic\n")
     (run / "report.json").write_text(json.dumps({"checks": {"spec": {"items": [
-        {"name": "lock", "status": "pass"}, {"name": "wake_time", "status": "fail"}]}}}))
+        {"name": "lock", "status": "pass"}, {"name": "wake_time", "status": "fail"}],
+        "notes": ["stretch row quiescent_stretch, missed on the schematic: 2.6 uA (at most 2) at tt"]}}}))
     (run / "spec" / "loop" / "tt" / "run.log").write_text("vdd_lock            =  3.9e-01 from= 8.5e-05\n")
     (run / "spec" / "loop" / "tt" / "post.log").write_text("lock_error_pct = 1.5\ncpu_s = 100.0\n")
     (run / "spec" / "wake" / "tt_iload_0.0" / "post.log").write_text("cpu_s = 50.0\n")
@@ -35,7 +37,10 @@ def make_run(tmp_path):
 def test_tables(tmp_path):
     run = make_run(tmp_path)
     rows = results.rows_table(run, LIMITS)
-    assert "| lock | loop.lock_error_pct | at least -4 and at most 4 % | 1.5 |  |  | pass, schematic |" in rows
+    assert "| lock | loop.lock_error_pct | at least -4 and at most 4 % | 1.5 | 2.5 |  | pass, extracted and schematic |" in rows
+    stretch = results.rows_table(run, {"spec": [{"name": "quiescent_stretch", "figure": "quiescent.iq_ua",
+                                                 "max": 2, "stretch": True}]})
+    assert stretch[-1].endswith("| missed, stretch |")
     unmeasured = results.rows_table(run, {"spec": [{"name": "drift", "figure": "drift.f", "max": 1}]})
     assert unmeasured[-1].endswith("| not run |")
     assert any(line.startswith("| wake_time |") and "| 40 | 120 |" in line and "fail" in line for line in rows)
@@ -43,7 +48,7 @@ def test_tables(tmp_path):
     assert cpu == pytest.approx(220.0)
     assert "| loop | vdd_lock | 0.39 |  |  | no row |" in benches
     marked, _ = results.bench_table(run, results.bench_netlists(run, LIMITS))
-    assert "| loop | vdd_lock | 0.39 |  |  | schematic |" in marked
+    assert "| loop | vdd_lock | 0.39 |  |  | extracted and schematic |" in marked
     assert not any("0.99" in line for line in benches)
 
 

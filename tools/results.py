@@ -15,6 +15,7 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
+STRETCH = re.compile(r"^stretch row ([a-z][a-z0-9_]*), (met|missed|not measured)\b")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
 
 # figures shown beside the rows, by bench
@@ -27,7 +28,11 @@ SHOWN = {
     "quiescent": ["iq_ua", "ibat_ua", "ipin_ua"],
     "integ": ["offset_mv", "i1_30mv_na", "i1_150mv_na", "gm1_ns", "boost_na", "prebias_error_mv", "iq_ua"],
     "startup": ["t_bias_us"],
+    "fcomp": ["fbal0_mhz", "fbal25_mhz", "fbal63_mhz", "step_max_pct", "step_min_pct"],
 }
+
+# signoff names an extracted netlist after the layout it came from
+SOURCE = {"layout": "extracted"}
 
 
 def markers(name):
@@ -64,9 +69,14 @@ def rows_table(run, limits):
     with open(run / "spec" / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
             values[record["row"]][corner_of(record["where"])].append(float(record["value"]))
-            netlists[record["row"]].add(record["netlist"])
+            netlists[record["row"]].add(SOURCE.get(record["netlist"], record["netlist"]))
     report = json.loads((run / "report.json").read_text())
-    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    spec_check = report["checks"]["spec"]
+    status = {item["name"]: item["status"] for item in spec_check["items"]}
+    for note in spec_check.get("notes", []):
+        found = STRETCH.match(note)
+        if found:
+            status[found.group(1)] = found.group(2)
     lines = ["| row | figure | limit | tt | slow_cold | fast_hot | status |", "| --- | --- | --- | --- | --- | --- | --- |"]
     for spec in limits["spec"]:
         name = spec["name"]
@@ -93,7 +103,7 @@ def bench_netlists(run, limits):
     with open(run / "spec" / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
             if record["row"] in bench_of:
-                netlists[bench_of[record["row"]]].add(record["netlist"])
+                netlists[bench_of[record["row"]]].add(SOURCE.get(record["netlist"], record["netlist"]))
     return netlists
 
 

@@ -52,30 +52,33 @@ row beneath them. The cell measures 19,470 um2 and passes the kit's KLayout DRC 
 
 The drawn array is not yet fit for the loop. Each bit pays 18 to 27 fF of wiring for its column
 drop, its channel bus and its switch lane, whatever its weight, so on the extracted cell code 25
-balances at 0.582 MHz at tt and the trim steps from -6.3 % to +6.4 %
+balances at 0.582, 0.490 and 0.701 MHz at tt, slow_cold and fast_hot, and adjacent codes differ by
+up to 6.4, 6.0 and 6.7 % in either direction, against 1.45 to 1.48 % on the schematic
 (doc/notes/fcomp-layout-extracted-steps.md). The loop benches therefore still simulate the
 schematic of rail_fcomp, with its wire estimates, and trim_step stands in `signoff/pending`.
 
 ## Results
 
 The tables below are written by `tools/results.py` from the clean-clone CI run of 2026-12-23 on
-commit 5a42799 (`.ci/run` with an empty HOME; the commits after it change only documents and
-`signoff/pending`, and `.ci/run` on a clean clone of 52d2c5e gave the same verdict in 46.9 minutes). Every row is judged on the
-schematic, with no layout extracted. The run took 50.7 minutes on 8 cores, 43 of them in the spec
-check and 7 in the planted R_REF fault, which lock_tt caught; two make targets shared the cores for
-its first 15 minutes, so its cpu_s figures read higher than those of an unshared run (line at
-fast_hot took 1105 CPU s in the run of commit 13ffd2a, 1544 here). The verdict was SIGNOFF OPEN for
-both configurations: every row of the loop is met at tt, slow_cold and fast_hot, and what fails
-stands in `signoff/pending`. Figures with a slash are at 0 / 100 uA.
+commit ed26f28 (`.ci/run` with an empty HOME, exit 0). The run took 60.2 minutes on 8 cores: 40.4
+in the spec check of dolmen_rail, 6.1 in its planted R_REF fault, which lock_tt caught, and 13.2 in
+rail_fcomp's trim_step on the extracted cell. The verdict was SIGNOFF OPEN for both configurations.
+Every row of the loop is met at tt, slow_cold and fast_hot on the schematic of every block, and
+what fails stands in `signoff/pending`. In rail_fcomp's configuration the drawn cell passes DRC and
+LVS, its planted unit-to-bit fault fails LVS, and trim_step is missed on the extracted cell. Figures
+with a slash are at 0 / 100 uA, and the netlist column says whether a bench ran on the schematic or
+the extracted layout. The commits after ed26f28 change documents, `signoff/pending` and
+`tools/results.py` with its test.
 
 Not met, and listed in `signoff/pending`: whole-loop runs take more than 6 CPU minutes and CI more
-than 30 minutes; the wake overshoots by 57 % at fast_hot with no load (peak 0.447 V, under the 1.1 V
-goal) and takes 79.6 us at slow_cold with 100 uA, against the architecture's 10 % and 70 us; a load
+than 30 minutes; the wake overshoots by 58 % at fast_hot with no load (peak 0.449 V, under the 1.1 V
+goal) and takes 80.0 us at slow_cold with 100 uA, against the architecture's 10 % and 70 us; a load
 step of 0 to 100 uA in 1 us takes V_DD to 0 V, and the brown-out kick brings it back
-(doc/runs/load-step.tt.txt). The integ bench's pre-bias leaves vctr 181 mV under the standing point
-at fast_hot (41 mV at tt); the wake there still settles in 27 and 51 us. `doc/loop_settling.png`
-is the loop bench at tt from `make sim` on 2026-12-23, and doc/runs/README.md lists the make
-targets' records.
+(doc/runs/load-step.tt.txt); the drawn comparator is not yet in the loop (see Layout). The integ
+bench's pre-bias leaves vctr 181 mV under the standing point at fast_hot (41 mV at tt); the wake
+there still settles in 27 and 51 us. `doc/loop_settling.png` is the loop bench at tt from `make sim`
+on 2026-12-23, and doc/runs/README.md lists the make targets' records, among them the mismatch
+samples and the block benches at six crossings of the specification's ranges.
 
 <!-- results of dolmen_rail: written by tools/results.py from a signoff run; do not edit by hand -->
 
@@ -83,72 +86,88 @@ targets' records.
 | --- | --- | --- | --- | --- | --- | --- |
 | trim_error | trim.f_error_pct | at least -4 and at most 4 % |  |  |  | fail |
 | trim_error_mismatch | trim.f_error_pct | at least -4 and at most 4 % |  |  |  | fail |
-| line_regulation | line.f_line_pct_per_v | at most 1 %/V | 0.03577 | 0.03127 | 0.1097 | pass, schematic |
-| load_regulation | load.f_shift_pct | at most 3 % | 0.01889 | 0.1671 | 0.0096 | pass, schematic |
-| wake_time | wake.t_settle_us | at most 100 us | 14.44 / 62.01 | 34.98 / 79.59 | 26.87 / 51.05 | pass, schematic |
-| phase_margin | stability.pm_deg | at least 45 deg | 67.97 / 82.97 | 67.38 / 87.13 | 71.71 / 81.09 | pass, schematic |
+| line_regulation | line.f_line_pct_per_v | at most 1 %/V | 0.0401 | 0.03517 | 0.09795 | pass, schematic |
+| load_regulation | load.f_shift_pct | at most 3 % | 0.0003329 | 0.07558 | 0.004107 | pass, schematic |
+| wake_time | wake.t_settle_us | at most 100 us | 14.42 / 61.58 | 36.63 / 79.99 | 26.78 / 50.65 | pass, schematic |
+| phase_margin | stability.pm_deg | at least 45 deg | 64.45 / 80.56 | 64.21 / 81.1 | 68.98 / 80.65 | pass, schematic |
 | quiescent | quiescent.iq_ua | at most 4 uA | 2.607 |  |  | pass, schematic |
 | model_agreement | trim.vdd_model_error_mv | at most 10 mV |  |  |  | fail |
-| lock_tt | loop.f_error_pct | at least -4 and at most 4 % | -1.086 |  |  | pass, schematic |
-| lock | loop.lock_error_pct | at least -4 and at most 4 % | -1.127 | -1.507 | -0.03818 | pass, schematic |
-| integrator_pm | integ.pm_deg | at least 45 deg | 89.29 | 90.71 | 87.2 | pass, schematic |
+| lock_tt | loop.f_error_pct | at least -4 and at most 4 % | -1.156 |  |  | pass, schematic |
+| lock | loop.lock_error_pct | at least -4 and at most 4 % | -1.196 | -1.518 | -0.25 | pass, schematic |
+| integrator_pm | integ.pm_deg | at least 45 deg | 88.94 | 90.41 | 86.79 | pass, schematic |
 | bias_startup | startup.t_bias_us | at most 50 us | 1.525 | 5.451 | 0.8316 | pass, schematic |
 | cal_bench | calbench.failures | at most 0 |  |  |  | fail |
 | cal_reset | calreset.unknown_outputs | at most 0 |  |  |  | fail |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  | fail |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  | fail |
 | flow_violations | flow.violations | at most 0 |  |  |  | fail |
-| quiescent_stretch | quiescent.iq_ua | at most 2 uA | 2.607 |  |  | not run, schematic, stretch |
-| drift | drift.f_drift_ppm_per_c | at most 500 ppm/C |  |  |  | not run, stretch |
+| quiescent_stretch | quiescent.iq_ua | at most 2 uA | 2.607 |  |  | missed, schematic, stretch |
+| drift | drift.f_drift_ppm_per_c | at most 500 ppm/C |  |  |  | not measured, stretch |
 
-| bench | figure | tt | slow_cold | fast_hot |
-| --- | --- | --- | --- | --- |
-| integ | offset_mv | -0.08271 | -0.006545 | -0.1144 |
-| integ | i1_30mv_na | 4.479 | 3.623 | 5.761 |
-| integ | i1_150mv_na | 21.65 | 17.77 | 26.78 |
-| integ | gm1_ns | 149.4 | 120.9 | 192.1 |
-| integ | boost_na | 126.4 | 125 | 126.4 |
-| integ | prebias_error_mv | -40.78 | -38.69 | -180.8 |
-| integ | iq_ua | 1.277 | 1.264 | 1.301 |
-| integ | cpu_s | 24.4 | 30.8 | 23 |
-| line | f_low_mhz | 0.9894 | 0.8119 | 1.218 |
-| line | f_high_mhz | 0.9888 | 0.8114 | 1.216 |
-| line | vdd_low | 0.3931 | 0.4839 | 0.2845 |
-| line | vdd_high | 0.393 | 0.4839 | 0.2844 |
-| line | cpu_s | 1076 | 971.3 | 1544 |
-| load | f_0_mhz | 0.9893 | 0.8118 | 1.216 |
-| load | f_100_mhz | 0.9891 | 0.8105 | 1.216 |
-| load | vdd_0 | 0.3931 | 0.484 | 0.2844 |
-| load | vdd_100 | 0.3931 | 0.4839 | 0.2844 |
-| load | cpu_s | 1192 | 966.1 | 1506 |
-| loop | f_ro_mhz | 0.9891 | 0.8117 | 1.216 |
-| loop | f_target_mhz | 1 | 0.8241 | 1.216 |
-| loop | lock_error_pct | -1.127 | -1.507 | -0.03818 |
-| loop | vdd_lock | 0.393 | 0.4839 | 0.2842 |
-| loop | x_ripple_mv | 26.05 | 29.05 | 22.03 |
-| loop | cpu_s | 546.4 | 471.2 | 698.2 |
-| quiescent | iq_ua | 2.607 |  |  |
-| quiescent | ibat_ua | 2.392 |  |  |
-| quiescent | ipin_ua | 0.2152 |  |  |
-| quiescent | cpu_s | 473.1 |  |  |
-| stability | fc_khz | 26.8 / 13.52 | 24.72 / 13.15 | 28.95 / 14.73 |
-| stability | pm_deg | 67.97 / 82.97 | 67.38 / 87.13 | 71.71 / 81.09 |
-| stability | cpu_s | 844.9 / 1072 | 756.9 / 888.9 | 1036 / 1131 |
-| startup | t_bias_us | 1.525 | 5.451 | 0.8316 |
-| startup | cpu_s | 5.4 | 5.9 | 5.7 |
-| wake | t_settle_us | 14.44 / 62.01 | 34.98 / 79.59 | 26.87 / 51.05 |
-| wake | vdd_final | 0.3931 / 0.3928 | 0.4839 / 0.4806 | 0.2844 / 0.2844 |
-| wake | vdd_peak_v | 0.3938 / 0.3929 | 0.5005 / 0.4819 | 0.447 / 0.2844 |
-| wake | overshoot_pct | 0.2016 / 0.03338 | 3.411 / 0.2805 | 57.18 / 0.009636 |
-| wake | cpu_s | 611.4 / 401.4 | 412.7 / 150.1 | 679.6 / 402.7 |
+| bench | figure | tt | slow_cold | fast_hot | netlist |
+| --- | --- | --- | --- | --- | --- |
+| integ | offset_mv | -0.0142 | 0.01607 | 0.005901 | schematic |
+| integ | i1_30mv_na | 4.482 | 3.625 | 5.764 | schematic |
+| integ | i1_150mv_na | 21.67 | 17.78 | 26.79 | schematic |
+| integ | gm1_ns | 149.5 | 121 | 192.2 | schematic |
+| integ | boost_na | 126.4 | 125 | 126.4 | schematic |
+| integ | prebias_error_mv | -40.8 | -38.24 | -180.9 | schematic |
+| integ | iq_ua | 1.277 | 1.264 | 1.301 | schematic |
+| integ | cpu_s | 32.7 | 41.6 | 26.7 | schematic |
+| line | f_low_mhz | 0.9887 | 0.8117 | 1.215 | schematic |
+| line | f_high_mhz | 0.988 | 0.8112 | 1.213 | schematic |
+| line | vdd_low | 0.393 | 0.4839 | 0.2843 | schematic |
+| line | vdd_high | 0.393 | 0.4839 | 0.2843 | schematic |
+| line | cpu_s | 908.8 | 808.5 | 1389 | schematic |
+| load | f_0_mhz | 0.9885 | 0.8116 | 1.213 | schematic |
+| load | f_100_mhz | 0.9885 | 0.811 | 1.213 | schematic |
+| load | vdd_0 | 0.393 | 0.4839 | 0.2843 | schematic |
+| load | vdd_100 | 0.393 | 0.4839 | 0.2843 | schematic |
+| load | cpu_s | 993.2 | 793.3 | 1307 | schematic |
+| loop | f_ro_mhz | 0.9884 | 0.8116 | 1.213 | schematic |
+| loop | f_target_mhz | 1 | 0.8241 | 1.216 | schematic |
+| loop | lock_error_pct | -1.196 | -1.518 | -0.25 | schematic |
+| loop | vdd_lock | 0.3929 | 0.4839 | 0.2841 | schematic |
+| loop | x_ripple_mv | 26.06 | 29.07 | 22.11 | schematic |
+| loop | cpu_s | 555.8 | 462 | 728.5 | schematic |
+| quiescent | iq_ua | 2.607 |  |  | schematic |
+| quiescent | ibat_ua | 2.392 |  |  | schematic |
+| quiescent | ipin_ua | 0.2151 |  |  | schematic |
+| quiescent | cpu_s | 506 |  |  | schematic |
+| stability | fc_khz | 26.53 / 13.37 | 24.15 / 12.77 | 28.69 / 14.9 | schematic |
+| stability | pm_deg | 64.45 / 80.56 | 64.21 / 81.1 | 68.98 / 80.65 | schematic |
+| stability | cpu_s | 818.8 / 1079 | 723.9 / 903.2 | 1028 / 1162 | schematic |
+| startup | t_bias_us | 1.525 | 5.451 | 0.8316 | schematic |
+| startup | cpu_s | 5.7 | 6.8 | 6.2 | schematic |
+| wake | t_settle_us | 14.42 / 61.58 | 36.63 / 79.99 | 26.78 / 50.65 | schematic |
+| wake | vdd_final | 0.393 / 0.3928 | 0.4839 / 0.4808 | 0.2843 / 0.2843 | schematic |
+| wake | vdd_peak_v | 0.3935 / 0.3929 | 0.5016 / 0.4822 | 0.4492 / 0.2843 | schematic |
+| wake | overshoot_pct | 0.1285 / 0.02821 | 3.653 / 0.2791 | 58.01 / 0.00788 | schematic |
+| wake | cpu_s | 466.9 / 290.5 | 392.8 / 160.9 | 630.7 / 380.5 | schematic |
 
-Sum of cpu_s over every run: 17927 s.
+Sum of cpu_s over every run: 16609 s.
 
 <!-- end of results of dolmen_rail -->
 
 The comparator's own configuration, signoff/rail_fcomp.toml, judges the drawn rail_fcomp alone.
 
 <!-- results of rail_fcomp: written by tools/results.py from a signoff run; do not edit by hand -->
+
+| row | figure | limit | tt | slow_cold | fast_hot | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| trim_step | fcomp.step_max_pct | at most 2 % | 6.371 | 6.028 | 6.715 | fail, extracted |
+
+| bench | figure | tt | slow_cold | fast_hot | netlist |
+| --- | --- | --- | --- | --- | --- |
+| fcomp | fbal0_mhz | 0.8544 | 0.7139 | 1.037 | extracted |
+| fcomp | fbal25_mhz | 0.5817 | 0.4901 | 0.7009 | extracted |
+| fcomp | fbal63_mhz | 0.4305 | 0.363 | 0.5187 | extracted |
+| fcomp | step_max_pct | 6.371 | 6.028 | 6.715 | extracted |
+| fcomp | step_min_pct | -6.303 | -5.832 | -6.825 | extracted |
+| fcomp | cpu_s | 787.6 | 788.3 | 766.9 | extracted |
+
+Sum of cpu_s over every run: 2343 s.
+
 <!-- end of results of rail_fcomp -->
 
 ## Use
