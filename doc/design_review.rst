@@ -442,7 +442,8 @@ whole-loop wakes from enable at the three corners at 0 and 100 uA, or in the blo
      - degrades trim_error_mismatch margin and the code range left for the corners
      - The first-stage mirror XM4 and XM6 at 2 um by 16 um; the 1 um by 4 um devices were worth
        3.7 mV sigma at the input (doc/notes/integ-offset-mismatch.md). The same seeds then gave
-       0.96 mV sigma.
+       0.96 mV sigma, and five loop samples locked with 1.30 % sigma (``make mismatch``, commit
+       e10d4ec).
      - ``make mismatch``
    * - L14
      - The first drawn C_S array coupled its two halves through its column lines.

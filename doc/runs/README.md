@@ -16,5 +16,6 @@ three name the commit that recorded them.
 | load-step.tt.txt | `make load-step` | 13ffd2a | fails: V_DD falls to 0 V and the wake restarts (design review S1) |
 | crossings.txt | `make crossings` | 5c13660 with the crossing corners, vlock and the integ bench of this tree, and rail_integ before its mirror of cc75b0f | every block bench at six crossings; the ring bench stops at a clk_ro edge at ff_cold_1v5 and ss_hot_1v5 and integ times out at ss_cold_3v3, the rest run |
 | crossings-integ.txt | `signoff sim benches/targets.toml integ --corner C -j 1` at each crossing but ss_cold_3v3 | d30062f | the integ bench on the rail_integ of this tree: offset -0.07 to 0.04 mV, integrator_pm 87.0 to 89.2 deg |
+| mismatch.txt | `make mismatch` | e10d4ec | 20 fixed seeds at tt of the comparator (schematic) and integrator benches and 5 of the whole loop: balance at code 25 0.091 % sigma, worst step 1.50 %, offset 0.96 mV sigma, locked f_RO at code 25 from -3.38 to 0.25 % off 1 MHz, 1.30 % sigma |
 | ring.txt | `make ring` | 13ffd2a | f_RO from 0.25 to 1.1 V at the three corners |
 | supply-order.fast_hot.txt | `make supply-order` | 13ffd2a with the supply-order bench of this tree | peak V_DD 0.286 V with vpin lost at lock, 0.451 V with the battery first |
