@@ -21,5 +21,7 @@ pair's 0.8 mV is now the larger share, and a larger pair would load x, whose cap
 comparator's lag. Without mismatch the offset is -0.01, 0.02 and 0.01 mV at tt, slow_cold and
 fast_hot, and integrator_pm is 88.9, 90.4 and 86.8 degrees (`signoff sim` of the integ bench on
 the schematic). The mirror's two gates now put about 0.2 pF on dh, with its pole near 100 kHz, about
-half the signal path, so the loop gains a few degrees of lag at its crossover. Five loop samples at code 25 (`make mismatch`, commit e10d4ec) then locked
-from -3.38 % to 0.25 % off 1 MHz, 1.30 % sigma, against -6.1 % to 1.9 % and 3.1 % sigma before.
+half the signal path. The phase margin with no load fell from 68.0, 67.4 and 71.7 to 64.5, 64.2
+and 69.0 degrees at tt, slow_cold and fast_hot (clean-clone CI run of commit ed26f28). Five loop
+samples at code 25 (`make mismatch`, commit e10d4ec) then locked from -3.38 % to 0.25 % off 1 MHz,
+1.30 % sigma, against -6.1 % to 1.9 % and 3.1 % sigma before.
