@@ -33,3 +33,12 @@ What is left is the number of time points: fewer ring stages (the ring keeps 39 
 and the input pair are shown down to the lower fast_hot lock, design review R20), a smaller wake
 overshoot at fast_hot, or a faster 100 uA wake, which would let the stability run at that load end
 before 240 us.
+
+## With the drawn comparator
+
+The clean-clone CI run of commit ed26f28 took 60.2 minutes. The spec check of dolmen_rail took
+40.4 minutes and its planted fault 6.1, as before. rail_fcomp's configuration then ran its trim-step
+bench on the extracted cell at the three corners in parallel, 767 to 788 CPU s each against 32 to 41 s
+on the schematic. The bench runs at reltol 1e-6 over 64 codes, and the extracted netlist adds about
+1200 wiring capacitors and their nets. The two configurations run one after the other, so those 13
+minutes add to the total.
