@@ -44,8 +44,8 @@ The core of rail_fcomp is drawn by `layout/rail_fcomp.py`, a gdstk script that p
 devices (written one PCell at a time by `layout/devices.py`) and draws their wiring. The C_S units
 stand in a 12 by 12 common-centroid grid inside a ring of dummies, with the two halves in alternate
 columns, the resistors of R_REF and the vdd/2 divider as strips to the left, and the switches in a
-row beneath them. The cell measures 19,470 um2 and passes the kit's KLayout DRC and LVS in
-`signoff run signoff/rail_fcomp.toml`; doc/design_review.rst records its matching choices and
+row beneath them. The cell measures 19,470 um2. It passes the kit's KLayout DRC deck and an LVS
+match (Magic and netgen) in `signoff run signoff/rail_fcomp.toml`; doc/design_review.rst records its matching choices and
 `doc/rail_fcomp_layout.png` shows it.
 
 ![rail_fcomp layout](doc/rail_fcomp_layout.png)
@@ -77,7 +77,7 @@ step of 0 to 100 uA in 1 us takes V_DD to 0 V, and the brown-out kick brings it 
 (doc/runs/load-step.tt.txt); the drawn comparator is not yet in the loop (see Layout). The integ
 bench's pre-bias leaves vctr 181 mV under the standing point at fast_hot (41 mV at tt); the wake
 there still settles in 27 and 51 us. `doc/loop_settling.png` is the loop bench at tt from `make sim`
-on 2026-12-23, and doc/runs/README.md lists the make targets' records, among them the mismatch
+on 2026-12-23, with rail_integ before the mirror change of commit cc75b0f, and doc/runs/README.md lists the make targets' records, among them the mismatch
 samples and the block benches at six crossings of the specification's ranges.
 
 <!-- results of dolmen_rail: written by tools/results.py from a signoff run; do not edit by hand -->
