@@ -1,9 +1,10 @@
 # Records of the make targets
 
-Each file here is the printed output of one make target, written by `tee` and not edited. The
-records from brownout.tt.txt down were made on 2026-12-23, on clones of commit 13ffd2a, whose
-circuits are those of this tree; a bench change that a run carried is named beside it. The first
-three name the commit that recorded them.
+Each file here is the printed output of one make target, written by `tee` and not edited, except
+crossings-integ.txt, the printed output of the command named in its row. Each row names the commit
+that made the record; a bench change that a run carried is named beside it. The records made before
+commit cc75b0f ran the rail_integ of that time, whose first-stage mirror was 1 um by 4 um; the
+other blocks are those of this tree, with rail_fcomp on its schematic.
 
 | file | target | made on | result |
 | --- | --- | --- | --- |
