@@ -22,7 +22,8 @@ XM1 n1 x sx vbat sg13_hv_pmos w=8u l=8u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.5
 XM2 dh half sh vbat sg13_hv_pmos w=8u l=8u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * mirror
-* 0.1 V of degeneration puts the mirror's share of the offset under that of the pair.
+* The 0.1 V of degeneration leaves 0.76 of a threshold step at the input, so the devices carry
+* the area that keeps the mirror's share of the offset under that of the pair.
 XM4 dh dh s4 vss sg13_hv_nmos w=2u l=16u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; 32 um2, its threshold is worth 0.76 of its step at the input
 XR4 s4 vss vss rhigh w=0.5u l=154u b=9   ; 5 Meg
 XM6 n1 dh s6 vss sg13_hv_nmos w=2u l=16u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -35,6 +35,15 @@ SHOWN = {
 SOURCE = {"layout": "extracted"}
 
 
+def value_records(run):
+    """Rows of the run's values.csv, with each netlist named schematic or extracted."""
+    with open(run / "spec" / "values.csv", newline="") as handle:
+        records = list(csv.DictReader(handle))
+    for record in records:
+        record["netlist"] = SOURCE.get(record["netlist"], record["netlist"])
+    return records
+
+
 def markers(name):
     """The two lines that enclose the tables of configuration `name` in the README."""
     return (f"<!-- results of {name}: written by tools/results.py from a signoff run; do not edit by hand -->",
@@ -66,10 +75,9 @@ def number(value):
 def rows_table(run, limits):
     values = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
-    with open(run / "spec" / "values.csv", newline="") as handle:
-        for record in csv.DictReader(handle):
-            values[record["row"]][corner_of(record["where"])].append(float(record["value"]))
-            netlists[record["row"]].add(SOURCE.get(record["netlist"], record["netlist"]))
+    for record in value_records(run):
+        values[record["row"]][corner_of(record["where"])].append(float(record["value"]))
+        netlists[record["row"]].add(record["netlist"])
     report = json.loads((run / "report.json").read_text())
     spec_check = report["checks"]["spec"]
     status = {item["name"]: item["status"] for item in spec_check["items"]}
@@ -100,10 +108,9 @@ def bench_netlists(run, limits):
     """Netlists that the rows of each bench were judged on (schematic, extracted), from values.csv."""
     bench_of = {spec["name"]: spec["figure"].split(".")[0] for spec in limits["spec"]}
     netlists = defaultdict(set)
-    with open(run / "spec" / "values.csv", newline="") as handle:
-        for record in csv.DictReader(handle):
-            if record["row"] in bench_of:
-                netlists[bench_of[record["row"]]].add(SOURCE.get(record["netlist"], record["netlist"]))
+    for record in value_records(run):
+        if record["row"] in bench_of:
+            netlists[bench_of[record["row"]]].add(record["netlist"])
     return netlists
 
 
