@@ -465,6 +465,12 @@ whole-loop wakes from enable at the three corners at 0 and 100 uA, or in the blo
        every net's MIM sized down by its extracted wiring, as the last units already are by their
        switches (doc/notes/fcomp-layout-extracted-steps.md). Listed in ``signoff/pending``.
      - trim_step on the extracted cell
+   * - L16
+     - The drawn array reaches 1 MHz only at fast_hot.
+     - Extracted fcomp bench, CI run of ed26f28: code 0 at 0.854 MHz (tt), 0.714 MHz (slow_cold).
+     - fails trim_error
+     - Open: the L15 fix, listed in ``signoff/pending``.
+     - fbal0_mhz, extracted
 
 Layout of rail_fcomp
 --------------------

@@ -54,8 +54,13 @@ The drawn array is not yet fit for the loop. Each bit pays 18 to 27 fF of wiring
 drop, its channel bus and its switch lane, whatever its weight, so on the extracted cell code 25
 balances at 0.582, 0.490 and 0.701 MHz at tt, slow_cold and fast_hot, and adjacent codes differ by
 up to 6.4, 6.0 and 6.7 % in either direction, against 1.45 to 1.48 % on the schematic
-(doc/notes/fcomp-layout-extracted-steps.md). The loop benches therefore still simulate the
-schematic of rail_fcomp, with its wire estimates, and trim_step stands in `signoff/pending`.
+(doc/notes/fcomp-layout-extracted-steps.md). With this cell in the loop, lock_tt fails at tt,
+because the loop settles f_RO where the comparator balances. That follows from the balance, as the
+loop has not been run with the present array. No code of the drawn array reaches 1 MHz at tt or
+slow_cold either, since code 0 balances at 0.854 and 0.714 MHz, so trim_error fails on the parts as
+built. These figures come from the clean-clone CI run of ed26f28 in the results below. The loop
+benches therefore still simulate the schematic of rail_fcomp, with its wire estimates, and
+trim_step, trim_error and the drawn cell stand in `signoff/pending`.
 
 ## Results
 

@@ -49,3 +49,14 @@ sized again from the extraction. On this netlist the trim-step bench at tt (`sig
 -j 1`, commit 21429a8) balances code 25 at 0.582 MHz, with steps from -6.3 % to +6.4 %, so the
 trim is still not monotonic. That step and the re-sizing of the buses, CI, CX and CH are still
 open.
+
+## The loop on the drawn cell
+
+The loop bench at tt was run once with the extracted first plan in place of the schematic (`signoff
+sim` of 2026-12-23 on a merge of commit 4f3ba44 with the layout work). It locked at 0.478 MHz, so
+lock_tt gave -52 % and lock -6.7 %. The loop has not been run with the second plan. Its code 25
+balances at 0.582 MHz at tt, and the loop settles f_RO where the comparator balances, so lock_tt
+fails at tt with this cell too. Code 0, the highest balance, lies at 0.854 MHz at tt and 0.714 MHz
+at slow_cold (clean-clone CI run of ed26f28), so no code reaches 1 MHz there and trim_error fails
+on the array as drawn. The loop benches keep the schematic of rail_fcomp until the steps above are
+mended.
